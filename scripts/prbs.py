@@ -31,14 +31,23 @@ class MeasureError(Exception):
     pass
 
 
-def prbs7(count=PERIOD):
-    register = [1] * 7
+def sequence(order, count):
+    """Fibonacci register for x^order + x^(order-1) + 1, seeded with all ones."""
+    register = [1] * order
     bits = []
     for _ in range(count):
-        bit = register[6] ^ register[5]
-        register = [bit] + register[:6]
+        bit = register[order - 1] ^ register[order - 2]
+        register = [bit] + register[:order - 1]
         bits.append(bit)
     return bits
+
+
+def prbs7(count=PERIOD):
+    return sequence(7, count)
+
+
+def prbs15(count=2 ** 15 - 1):
+    return sequence(15, count)
 
 
 # ----------------------------------------------------------------------------
@@ -71,35 +80,42 @@ def pwl_text(name, bits, bit_ns, edge_ns, lead_ns, pairs_per_line=6):
 # Waveform input
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_columns(path, scale_name="scale"):
+    """Scale and first vector of a wrdata file."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})")
 
-    times = []
+    scale = []
     values = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
             continue
         if len(fields) < 2:
-            raise MeasureError(f"{path}:{number}: expected time and value columns")
+            raise MeasureError(f"{path}:{number}: expected {scale_name} and value columns")
         try:
-            times.append(float(fields[0]))
+            scale.append(float(fields[0]))
             values.append(float(fields[1]))
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
 
-    if len(times) < 2:
+    if len(scale) < 2:
         raise MeasureError(f"{path}: fewer than two data points")
-    times = np.array(times)
+    scale = np.array(scale)
     values = np.array(values)
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
         raise MeasureError(f"{path}: NaN or infinite values")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: {scale_name} does not increase")
+    return scale, values
+
+
+def read_wrdata(path):
+    """Time in ns and the first vector of a transient's wrdata file."""
+    times, values = read_columns(path, "time")
     return times * 1e9, values
 
 

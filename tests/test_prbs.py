@@ -325,3 +325,15 @@ def test_one_bad_run_fails_all(tmp_path, stim):
 def test_run_without_name_fails(tmp_path, stim):
     path = write_wrdata(tmp_path / "good.txt", *ideal(stim, 0.5))
     assert run("eye", str(path)).returncode != 0
+
+
+def test_prbs15_is_a_maximal_sequence():
+    bits = prbs.prbs15(2 * 32767)
+    assert bits[:32767] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+    runs = {0: 0, 1: 0}
+    length = 0
+    for index, bit in enumerate(bits[:32767]):
+        length = length + 1 if index and bit == bits[index - 1] else 1
+        runs[bit] = max(runs[bit], length)
+    assert runs == {0: 14, 1: 15}
