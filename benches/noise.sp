@@ -19,6 +19,7 @@ set zt_value = "$&zt_keep"
 
 * output noise integrated over 1 MHz to 1 GHz
 noise v(outp,outn) iph dec 20 1e6 1e9 0
+wrdata noise_high.txt noise1.inoise_spectrum
 setplot noise2
 let vn_out_uv = 1e6 * onoise_total
 print vn_out_uv

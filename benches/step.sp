@@ -19,6 +19,7 @@ meas tran final_high avg vo from=12n to=14n
 meas tran peak_high max vo from=2n to=14n
 let os_high_pct = 100 * (peak_high - final_high) / (final_high - base_high)
 print os_high_pct
+wrdata step_high.txt vo
 
 * low range, 30 uA
 alterparam rh=0
@@ -31,5 +32,6 @@ meas tran final_low avg vo from=12n to=14n
 meas tran peak_low max vo from=2n to=14n
 let os_low_pct = 100 * (peak_low - final_low) / (final_low - base_low)
 print os_low_pct
+wrdata step_low.txt vo
 .endc
 .end
