@@ -14,7 +14,7 @@ STIMULI    := $(BUILD)/stim/prbs7.inc
 
 .PHONY: all netlist stim sim plots test clean
 
-all: netlist stim layout
+all: netlist stim layout model
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
@@ -44,6 +44,24 @@ $(BUILD)/stim/prbs7.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py stim --bit-ns 2 --edge-ps 100 --lead-ns 20 > $@
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+OSDI := $(BUILD)/model/alron_fe.osdi
+
+.PHONY: model model-prbs
+
+model: $(OSDI)
+
+$(OSDI): model/alron_fe.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >$(@:.osdi=.log) 2>&1 || { cat $(@:.osdi=.log); exit 1; }
+
+# PRBS15 through the model at the five corners, outside CI
+model-prbs: all
+	MODEL_PRBS15=1 signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 \
+	  --out $(BUILD)/model-prbs | head -n 5
+
+# ----------------------------------------------------------------------------
 # Main job at typical and the tests
 # ----------------------------------------------------------------------------
 sim: all
@@ -53,12 +71,15 @@ sim: all
 	  printf "%-8s %-22s %s\n", $$1, kv[1], kv[2] } }' | sort -k1,1 -s
 
 # datasheet plots, outside CI
+PLOT_BENCHES := ac peaking step prbs noise model
+
 plots: all
-	signoff sim $(CONFIG) ac --corner tt --out $(BUILD)/plots/ac | head -n 1
-	signoff sim $(CONFIG) peaking --corner tt --out $(BUILD)/plots/peaking | head -n 1
-	$(PYTHON) scripts/plot_response.py --ac $(BUILD)/plots/ac/spec/ac/tt \
-	  --peaking $(BUILD)/plots/peaking/spec/peaking/tt --out doc \
-	  --caption "signoff sim $(CONFIG) ac|peaking --corner tt, pair extracted, $$(date +%Y-%m-%d)"
+	@for bench in $(PLOT_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --out $(BUILD)/plots/$$bench | head -n 1 & \
+	done; wait
+	$(PYTHON) scripts/plot_response.py \
+	  $(foreach bench,$(PLOT_BENCHES),--$(bench) $(BUILD)/plots/$(bench)/spec/$(bench)/tt) --out doc \
+	  --caption "signoff sim $(CONFIG) {bench} --corner tt, pair extracted, $$(date +%Y-%m-%d)"
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -131,3 +152,36 @@ offset-corners: netlist
 	@$(PYTHON) scripts/crossings.py offset --config $(CONFIG) --date $$(date +%F) \
 	  $(OFFSET_DIR)/tt $(OFFSET_DIR)/ss_cold $(OFFSET_DIR)/ff_hot >$(OFFSET_DIR)/tables.md; \
 	  status=$$?; cat $(OFFSET_DIR)/tables.md; exit $$status
+
+# ----------------------------------------------------------------------------
+# Range change and overload records of the chain (outside CI)
+# ----------------------------------------------------------------------------
+RECORDS      := benches/records.toml
+RECORDS_DIR  := $(BUILD)/records
+RECORDS_STIM := $(BUILD)/stim/prbs7_258.inc
+
+.PHONY: rangeswitch overload
+
+$(RECORDS_STIM): scripts/prbs.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/prbs.py stim --bit-ns 2 --edge-ps 100 --lead-ns 20 --bits 258 > $@
+
+# signoff sim has no rows to judge here. A run that gives no figure makes the
+# table step fail, so its status is ignored.
+rangeswitch: all $(RECORDS_STIM)
+	@rm -rf $(RECORDS_DIR)/rangeswitch
+	@mkdir -p $(RECORDS_DIR)
+	signoff sim $(RECORDS) rangeswitch --corner ss_cold --at rh=0,1 -j 2 \
+	  --out $(RECORDS_DIR)/rangeswitch >$(RECORDS_DIR)/rangeswitch.log 2>&1 || true
+	@$(PYTHON) scripts/records.py rangeswitch-table --date $$(date +%F) \
+	  $(RECORDS_DIR)/rangeswitch >$(RECORDS_DIR)/rangeswitch.md; \
+	  status=$$?; cat $(RECORDS_DIR)/rangeswitch.md; exit $$status
+
+overload: all
+	@rm -rf $(RECORDS_DIR)/overload
+	@mkdir -p $(RECORDS_DIR)
+	signoff sim $(RECORDS) overload_high overload_low --corner tt,ss_hot -j 3 \
+	  --out $(RECORDS_DIR)/overload >$(RECORDS_DIR)/overload.log 2>&1 || true
+	@$(PYTHON) scripts/records.py overload-table --date $$(date +%F) \
+	  $(RECORDS_DIR)/overload >$(RECORDS_DIR)/overload.md; \
+	  status=$$?; cat $(RECORDS_DIR)/overload.md; exit $$status

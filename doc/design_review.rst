@@ -65,15 +65,16 @@ so.
      - blocks the function
      - Bits are decided at the midpoint of the settled one and zero levels of the same run. The
        datasheet states that the limiting amplifier must remove the average.
-     - the prbs post script and its tests (an offset that fools a zero slicer); the overload run
-       comes with later work
+     - the prbs post script and its tests (an offset that fools a zero slicer); ``make overload``
+       (62.5 uA high and 220 uA low at ss_hot, datasheet section 9)
    * - R7
      - At ss_cold a falling ``range_hi`` turns off the old range's PMOS first, so the loop opens
        for about 2 ns and 100 uA of light slews the input by 0.5 V.
      - blocks the range change under light
      - ``alron_rngdrv`` makes before it breaks.
      - the range driver's block testbench ``benches/blocks/rngdrv.sp`` (overlap at each edge, at
-       the corners and crossings); the rangeswitch run at ss_cold comes with later work
+       the corners and crossings); ``make rangeswitch`` at ss_cold with 100 uA (back in 2.3 ns to
+       the low range, datasheet section 8)
    * - R8
      - M1 is biased by RL, so the DC table moves with the corner, and the tail sits near 0.18 V at
        both ss corners.

@@ -46,19 +46,20 @@ row "on the schematic" whatever the pair's netlist is, so the source is given he
 | stability_high | at least 45 deg | 68.8 | 68.8 | tt | met, extraction |
 | stability_low | at least 45 deg | 62.5 | 59.4 | ss_cold | met, extraction |
 | startup | at most 10 us | 3.58 | 4.50 | ss_hot | met |
-| model_zt | at most 1 dB | | | | not built, pending |
-| model_eye | at least 70 % | | | | not built (stretch) |
+| model_zt | at most 1 dB | 0.089 | 0.103 | ff_hot | met, model against extraction |
+| model_eye | at least 70 % | 100.0 | 99.87 | ss_cold | met (stretch), model |
 | zt_low_supply (project) | 54.5 to 57.5 dBOhm at 1.62 and 1.98 V | | 54.65 / 57.39 | ff_hot 1.62 V / ss_hot 1.98 V | met, extraction |
 | zt_high_supply (project) | at least 66 dBOhm at 1.62 and 1.98 V | | 67.12 | ff_cold 1.62 V | met, extraction |
 | peaking_gain (project) | at least 10 % at tt | 17.6 | | tt | met, extraction |
 | rngdrv_overlap_* (project, four rows) | at least 0 ps, each half and edge | 129.9 | 54.1 (NMOS, edge to high) | ff_cold | met, extraction |
 | drive_switch_rs (project) | at most 150 Ohm | 54.1 | 145.9 | ss_cold | met, extraction |
 | sat_margin (project) | at least 30 mV | 102.1 | 64.6 | ss_hot | met, extraction |
+| model_q_high (project) | at least 0.7 | 0.826 | 0.764 | ff_hot | met, model fit from the extraction |
 
-The verdict of that run is SIGNOFF OPEN: every failing item stands in `signoff/pending`, which
-lists the Verilog-A model and its fault, the range-change and overload runs, the low range's Zt
-at the crossings of passives against transistors (`doc/crossings.md`), and one `tool:` row. `signoff run signoff/alron_tia_pair.toml`, the
-drawn pair alone with DRC, LVS and its extraction, ends SIGNOFF PASS.
+The verdict of that run is SIGNOFF OPEN_OR_PASS. `signoff run signoff/alron_tia_pair.toml`, the
+drawn pair alone with DRC, LVS and its extraction, ends SIGNOFF PASS. `signoff/pending` lists the
+low range's Zt at the crossings of passives against transistors, a case outside CI
+(`doc/crossings.md`), and one `tool:` row.
 
 ## 2. Commands
 
@@ -72,14 +73,20 @@ pending list. CI runs exactly this:
     make test
 
 `make netlist` builds the netlists from the xschem leaves, `make layout` draws the TIA pair into
-`build/layout/`, and `make plots` and `make layout-png` redraw the datasheet plots. Two records run
-outside CI: `make crossings` runs each block testbench at the crossings of the specification's
-ranges, and `make offset-corners` runs the 40 mismatch samples at ss_cold and ff_hot. Both write
-their tables to `build/`, and `doc/crossings.md` keeps them.
+`build/layout/`, and `make model` compiles the Verilog-A model. `make plots` and `make layout-png`
+redraw the datasheet plots. These records run outside CI and write their tables to `build/`:
+
+| Command | Record | Datasheet |
+|---|---|---|
+| `make model-prbs` | PRBS15 through the model at the five corners | section 7 |
+| `make rangeswitch` | `range_hi` toggled under 100 uA of light at ss_cold | section 8 |
+| `make overload` | the largest average photocurrent of each range with the eye open, at tt and ss_hot | section 9 |
+| `make crossings` | each block testbench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make offset-corners` | the 40 mismatch samples at ss_cold and ff_hot | `doc/crossings.md` |
 
 ## 3. Tools
 
-The project needs the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout, GNU make,
+The project needs the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice, OpenVAF, Magic, netgen, KLayout, GNU make,
 Python 3 with numpy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off
 command installed on the design machines. `signoff run` judges every row of `signoff/alron.toml`
 against the locked limits in `signoff/alron.limits.toml`, and checks DRC, LVS and the extraction of
@@ -93,9 +100,10 @@ the Python packages and calls `make test`.
 |---|---|
 | `xschem/` | one leaf schematic and symbol per block |
 | `spice/` | the top level, `alron_fe` and `alron_fe_core`, in hand-written SPICE |
-| `benches/` | plain ngspice testbenches, one per figure group; `blocks/` one per leaf, with `crossings.toml` |
+| `benches/` | plain ngspice testbenches, one per figure group; `blocks/` one per leaf, with `crossings.toml`; `model/` the model's fit and check; `records/` the range change and overload, with `records.toml` |
 | `layout/` | the Magic script that draws the TIA pair |
-| `scripts/` | the PRBS stimulus and eye measurement, the crossings tables, and the plot scripts |
+| `model/` | the Verilog-A model of the chain |
+| `scripts/` | the PRBS stimulus and eye measurement, the model fit and its testbench, the records and crossings tables, and the plot script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, their cases, and the planted faults |
 | `doc/` | datasheet, design review table, failure notes, crossings record and plots |

@@ -8,19 +8,21 @@
 
 ALRON converts photodiode current into a pseudo-differential voltage for a limiting amplifier in
 a 500 Mb/s short-reach optical link. It is built on SKY130 from one 1.8 V supply (1.62 to 1.98 V)
-for -40 to 85 C. A shunt-feedback TIA with a common-source input, an NMOS follower and a PMOS
+for -40 to 85 C, with a transimpedance of 68.6 dBOhm in the high range and 56.1 dBOhm in the low
+range at typical. A shunt-feedback TIA with a common-source input, an NMOS follower and a PMOS
 follower sets the transimpedance with a tapped res_high_po feedback resistor. A peaking capacitor
 between the two followers widens the high range's band. A matched dummy TIA with a 200 fF input
 replica gives the reference level through an RC low-pass filter. A resistively loaded,
 source-degenerated differential post-amplifier and two NMOS source-follower buffers drive the
-outputs, and a
-beta-multiplier bias with start-up feeds every current source.
+outputs, and a beta-multiplier bias with start-up feeds every current source. The range driver
+is a transistor-level leaf (`alron_rngdrv`). The design holds no synthesised logic, so no logic
+testbench, flow or logic fault applies.
 
-Every figure in this document comes from ngspice with the SKY130 models. The TIA pair is drawn
-(`layout/alron_tia_pair.tcl`), and the figures of section 4 simulate its Magic extraction with
-capacitance. The other blocks are schematics with estimated wire loads and junction areas. Each
-table says which netlist it comes from. The Verilog-A model is not built yet, so no figure comes
-from the model.
+Every figure in this document comes from ngspice with the SKY130 models, and each table names the
+netlist it comes from. The TIA pair is drawn (`layout/alron_tia_pair.tcl`), and every testbench
+that holds it simulates its Magic extraction with capacitance. The other blocks are schematics
+with estimated wire loads and junction areas. Figures marked "model" come from the Verilog-A
+model of section 7, whose parameters are fitted at each corner from simulations of the blocks.
 
 ## 2. Pins
 
@@ -33,59 +35,37 @@ The top cell `alron_fe` has the pins below.
 | `outp`, `outn` | output | Each drives 150 fF. `outp - outn` rises with photocurrent from about 0 V at zero light. |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V. |
 
-## 3. Operation
+## 3. Operating Conditions
 
-3.1 **Signal path.** M1 (nfet_01v8, 61 um, L 0.2 um) amplifies into its load RL (1.4 kOhm).
-About half of M1's 1.2 mA comes from a PMOS source on `pb`, so M1's current follows the bias and
-not the supply. L = 0.2 um keeps M1's output conductance off the loop gain at the fast corners.
-SF1 (nfet_01v8_lvt) drives node B and SF2 (pfet_01v8_lvt, 3 uA/um, own n-well on its source) drives
-node C, whose DC level equals the input's. The feedback resistor is tapped: Rf_L runs from the
-input to tap M and Rf_X from M to tap F. Each tap has a drive switch from node C and a sense switch
-to the output, both lvt transmission gates with the PMOS n-well on node C. The post-amplifier
-reads the TIA at the tap, so the drive switch's resistance is divided by the loop gain, and
-Zt = (A Rf - Rs - Rout) / (1 + A). Rf_L is one res_high_po unit 0.69 um wide with half its
-resistance in its heads, which drift little with temperature.
+The front end is specified under the conditions below. The average-light limits are the lesser
+of tt and ss_hot in the overload record of section 9. The other corners were not run for them.
 
-3.2 **Ranges.** The high range drives tap F (Rf_H = Rf_L + Rf_X) and switches the peaking
-capacitor Cp (0.55 pF MIM) onto node B through an NMOS switch. The low range drives tap M and
-takes no Cp. A feedback capacitor Cf of about 0.15 pF across Rf_L damps it, and a small Cx
-(17 fF) across Rf_X damps the high range alone. The unused part of the resistor always hangs from
-a driven tap. `alron_rngdrv` makes the new range's switches before it
-breaks the old ones, on both halves of the switches and at both edges (rows `rngdrv_overlap_p_rise`
-to `rngdrv_overlap_n_fall`, gate thresholds at 25 % and 75 % of vdd).
-
-3.3 **Peaking.** Cp lengthens the loop's second time constant and raises the high range's Q,
-which widens the band at the outputs while the step overshoot stays well under 10 %. Section 6
-gives the measured effect.
-
-3.4 **Bias and post-amplifier.** The beta multiplier's core runs at L = 8 um, so its current
-moves by about 3 % over the supply range, and `nb` and `pb` come from their own L = 0.5 um
-diodes, the length of the sinks and sources that mirror them. The post-amplifier's pair has a
-resistor between its two sources, each with its own tail, so its gain is close to the ratio of
-its load and degeneration resistors and does not follow the tail current.
-
-3.5 **Reference and average light.** The dummy TIA sees no light, so a zero bit sits near 0 V
-differential and a one bit at I Zt. The outputs carry the average photocurrent, so the limiting
-amplifier must remove the average (its offset loop) until a later version adds an
-offset-cancelling DC loop. Bits must be decided at the midpoint of the settled one and zero levels,
-never at 0 V. The plan estimates that average light saturates the post-amplifier at about 37 uA
-in the high range and 150 uA in the low range. These input limits are estimates and have not been
-measured yet (the overload run is not built).
+| Condition | Value |
+|---|---|
+| Supply `vdd` | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Photodiode | 100 fF with 10 MOhm in parallel, 50 Ohm in series to a 100 fF pad at `iin` |
+| Load on each output | 150 fF (a limiting-amplifier input) |
+| Data rate | 500 Mb/s, NRZ |
+| Signal, high range | 20 uA peak to peak |
+| Signal, low range | 60 uA peak to peak |
+| Average photocurrent, high range | up to 62.5 uA (77.5 uA at tt) |
+| Average photocurrent, low range | up to 220 uA (275 uA at tt) |
+| `range_hi` | 0 V or `vdd`, edges of 100 ps or slower |
 
 ## 4. Electrical Characteristics
 
-The table gives each row of the specification at tt and at its worst corner. The figures come
-from `signoff run signoff/alron.toml` on 2026-12-20 at the five corners of section 5, with the TIA
-pair extracted and the other blocks schematic. Noise is a `.noise` estimate, output noise from
-1 MHz to 1 GHz over the midband transimpedance at 10 MHz.
+The table gives every row of the specification at tt and at its worst corner, with the corners of
+section 10. The figures come from `signoff run signoff/alron.toml` on 2026-12-20 (CI, `make
+test`), with the TIA pair extracted and the other blocks schematic. Noise is a `.noise` estimate,
+output noise from 1 MHz to 1 GHz over the midband transimpedance at 10 MHz.
 
 | Figure | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
 | Zt, high range (dBOhm) | at least 66 | 68.62 | 67.48 | ff_cold | extraction |
-| -3 dB frequency, high range (MHz) | at least 350 (stretch 450) | 508.0 | 381.2 | ss_cold | extraction |
+| -3 dB frequency, high range (MHz) | at least 350 | 508.0 | 381.2 | ss_cold | extraction |
+| -3 dB frequency, high range, stretch (MHz) | at least 450 | 508.0 | 381.2 (missed) | ss_cold | extraction |
 | Zt, low range (dBOhm) | 54.5 to 57.5 | 56.07 | 55.13, 56.86 | ff_hot, ss_hot | extraction |
-| Zt, low range, 1.62 and 1.98 V (dBOhm) | 54.5 to 57.5 | | 54.65, 57.39 | ff_hot 1.62 V, ss_hot 1.98 V | extraction |
-| Zt, high range, 1.62 and 1.98 V (dBOhm) | at least 66 | | 67.12 | ff_cold 1.62 V | extraction |
 | -3 dB frequency, low range (MHz) | at least 550 | 1007 | 589.0 | ss_cold | extraction |
 | Overshoot, 10 uA step, high range (%) | at most 10 | 4.46 | 4.46 | tt | extraction |
 | Overshoot, 30 uA step, low range (%) | at most 10 | 6.19 | 7.57 | ff_hot | extraction |
@@ -97,12 +77,180 @@ pair extracted and the other blocks schematic. Noise is a `.noise` estimate, out
 | Phase margin, high range (deg) | at least 45 | 68.8 | 68.8 | tt | extraction |
 | Phase margin, low range (deg) | at least 45 | 62.5 | 59.4 | ss_cold | extraction |
 | Bias start-up (us) | at most 10 | 3.58 | 4.50 | ss_hot | schematic (the bias) |
+| Model against transistors, largest \|Zt\| error (dB) | at most 1 | 0.089 | 0.103 | ff_hot | model and extraction |
+| PRBS7 eye through the model, high range, stretch (%) | at least 70 | 100.0 | 99.87 | ss_cold | model |
 
-The PRBS eye has no noise in it, because ngspice's devices are silent in a transient. The two
-rows of the model are not measured until the model is built. signoff prints "on the schematic"
-beside every row whatever the pair's netlist is, so the source column is the one to read.
+The project adds the rows below to the specification's. They come from the same run.
 
-## 5. Corners
+| Figure | Limit | tt | Worst | Corner | Source |
+|---|---|---|---|---|---|
+| Zt, low range, at 1.62 and 1.98 V (dBOhm) | 54.5 to 57.5 | | 54.65, 57.39 | ff_hot 1.62 V, ss_hot 1.98 V | extraction |
+| Zt, high range, at 1.62 and 1.98 V (dBOhm) | at least 66 | | 67.12 | ff_cold 1.62 V | extraction |
+| Band gained by Cp, high range (%) | at least 10 at tt | 17.6 | | tt only | extraction |
+| Range switch overlap, each half and edge (ps) | at least 0 | 129.9 | 54.1 | ff_cold | extraction (the pair as the load) |
+| Drive switch resistance (Ohm) | at most 150 | 53.5 | 145.9 | ss_cold | extraction |
+| Least saturation margin (mV) | at least 30 | 102.1 | 64.6 | ss_hot | extraction |
+| Fitted Q of the high range's pole pair | at least 0.7 | 0.826 | 0.764 | ff_hot | model fit (extraction) |
+
+The PRBS eye has no noise in it, because ngspice's devices are silent in a transient. signoff
+prints "on the schematic" beside every row whatever the pair's netlist is, so the source column is
+the one to read.
+
+## 5. Operation
+
+5.1 **Signal path.** M1 (nfet_01v8, 61 um, L 0.2 um) amplifies into its load RL (1.4 kOhm).
+About half of M1's 1.2 mA comes from a PMOS source on `pb`, so M1's current follows the bias and
+not the supply. L = 0.2 um keeps M1's output conductance off the loop gain at the fast corners.
+SF1 (nfet_01v8_lvt) drives node B and SF2 (pfet_01v8_lvt, 3 uA/um, own n-well on its source) drives
+node C, whose DC level equals the input's. The feedback resistor is tapped: Rf_L runs from the
+input to tap M and Rf_X from M to tap F. Each tap has a drive switch from node C and a sense switch
+to the output, both lvt transmission gates with the PMOS n-well on node C. The post-amplifier
+reads the TIA at the tap, so the drive switch's resistance is divided by the loop gain, and
+Zt = (A Rf - Rs - Rout) / (1 + A). Rf_L is one res_high_po unit 0.69 um wide with half its
+resistance in its heads, which drift little with temperature.
+
+5.2 **Ranges.** The high range drives tap F (Rf_H = Rf_L + Rf_X) and switches the peaking
+capacitor Cp (0.55 pF MIM) onto node B through an NMOS switch. The low range drives tap M and
+takes no Cp. A feedback capacitor Cf of about 0.15 pF across Rf_L damps it, and a small Cx
+(17 fF) across Rf_X damps the high range alone. The unused part of the resistor always hangs from
+a driven tap. `alron_rngdrv` makes the new range's switches before it breaks the old ones, on
+both halves of the switches and at both edges (gate thresholds at 25 % and 75 % of vdd).
+
+5.3 **Peaking.** Cp lengthens the loop's second time constant and raises the high range's Q,
+which widens the band at the outputs while the step overshoot stays well under 10 %. Section 11
+gives the measured effect, and the model's fit sees it as a Q of about 0.8 with Cp against 0.6
+without.
+
+5.4 **Bias and post-amplifier.** The beta multiplier's core runs at L = 8 um, so its current
+moves by about 3 % over the supply range, and `nb` and `pb` come from their own L = 0.5 um
+diodes, the length of the sinks and sources that mirror them. The post-amplifier's pair has a
+resistor between its two sources, each with its own tail, so its gain is close to the ratio of
+its load and degeneration resistors and does not follow the tail current.
+
+5.5 **Reference and average light.** The dummy TIA sees no light, so a zero bit sits near 0 V
+differential and a one bit at I Zt. The outputs carry the average photocurrent, and bits must be
+decided at the midpoint of the settled one and zero levels, never at 0 V (section 15).
+
+## 6. Typical Performance
+
+The plots below come from `make plots`, which runs `signoff sim signoff/alron.toml BENCH --corner
+tt` for the ac, peaking, step, prbs, noise and model testbenches, with the pair extracted, on
+2026-12-20. The dashed curves are the Verilog-A model of section 7, fitted at tt.
+
+![Transimpedance of both ranges with the model, tt](zt_ranges.png)
+
+![Step response of both ranges, tt](step.png)
+
+![PRBS7 eye of both ranges on the transistors, and of the high range through the model, tt](eye.png)
+
+![Input-referred noise density of the high range, tt](noise.png)
+
+The noise plot is ngspice's input-referred density, the output noise over |Zt(f)|, so it rises
+above the band. The noise row of section 4 divides the output noise by the midband Zt instead,
+and the two are not expected to integrate to the same figure.
+
+## 7. Behavioural Model
+
+7.1 **Equations.** `model/alron_fe.va` is compiled by OpenVAF into `build/model/alron_fe.osdi`
+(`make model`). Each range's TIA is modelled from the photocurrent to `out_s` as
+
+    Zt(s) = Z0 (1 + s/wz) / ((1 + s/(Q wn) + s^2/wn^2) (1 + s/wl))
+
+and the post-amplifier with its buffers as H(s) = A / (1 + s/(Qp wp) + s^2/wp^2), followed by
+the buffers' output resistance into the external load. `outp - outn` is H(s) Zt(s) times the
+current into `iin`, added to the output levels at zero light, and `outp` carries the measured
+share of it. The `range_hi` pin selects each range's parameters. The input is a virtual ground
+at the TIA's input level, so the photodiode's capacitance takes no current and is already part of
+the fitted poles. The zero lies in the right half-plane (negative fz): it is the photocurrent
+that reaches the output through Rf before the loop answers. wl is the TIA's later pole, mostly
+SF2 and the drive switch into node C.
+
+7.2 **Fit.** The `model` testbench of `signoff/alron.toml` runs at every corner of CI
+(`scripts/model_bench.py`). It simulates the chain in each range and takes the TIA's response at
+`out_s`, where the post-amplifier is its real load. It then simulates the post-amplifier with its
+buffers, wire loads and 150 fF loads alone, fed at the TIA's DC levels, for its gain, output levels
+and output resistance. `scripts/model_fit.py` fits both responses from 1 MHz to 1.5 times the
+chain's -3 dB frequency, taking out the pole that the buffer's output resistance makes with its
+load, since the model makes that pole itself. The testbench then simulates the model at the same
+corner and prints the largest |Zt| difference from the transistors' `outp - outn`, over the same
+band, in each range. The fitted parameters below come from `make model-prbs` on 2026-12-20, which
+runs the same testbench at the five corners (pair extracted).
+
+| Corner | fn high (MHz) | Q high | fz high (MHz) | fl high (MHz) | fn low (MHz) | Q low | fz low (MHz) | fl low (MHz) | fp (MHz) | Qp | A |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 577.9 | 0.826 | -4841 | 622.0 | 1051.6 | 0.906 | -4099 | 1155.1 | 3857 | 0.583 | -0.906 |
+| ss_cold | 472.3 | 0.810 | -2337 | 430.8 | 916.8 | 0.815 | -2741 | 572.9 | 3470 | 0.577 | -0.890 |
+| ss_hot | 463.3 | 0.831 | -2642 | 443.6 | 879.9 | 0.914 | -2678 | 665.1 | 3382 | 0.568 | -0.889 |
+| ff_cold | 704.2 | 0.779 | -10068 | 923.4 | 1236.4 | 0.862 | -6578 | 2058.4 | 4481 | 0.620 | -0.936 |
+| ff_hot | 636.0 | 0.764 | -7401 | 851.8 | 1155.8 | 0.881 | -5376 | 1671.8 | 4307 | 0.592 | -0.919 |
+
+7.3 **Agreement and eye.** The next table compares the model with the transistors at each corner,
+from the same run. The PRBS7 eye (127 bits) is the CI figure, and the PRBS15 eye (32767 bits,
+20 uA peak to peak, 100 ps edges, high range) is run only by `make model-prbs`, which took 4 min
+5 s for the five corners.
+
+| Corner | -3 dB high, transistors / model (MHz) | -3 dB low, transistors / model (MHz) | \|Zt\| error high (dB) | \|Zt\| error low (dB) | PRBS7 eye (%) | PRBS15 eye (%) | PRBS15 errors |
+|---|---|---|---|---|---|---|---|
+| tt | 507.9 / 507.2 | 1006.4 / 998.7 | 0.037 | 0.089 | 100.0 | 100.0 | 0 |
+| ss_cold | 381.1 / 383.7 | 588.9 / 593.5 | 0.070 | 0.069 | 99.87 | 99.85 | 0 |
+| ss_hot | 391.1 / 392.5 | 724.1 / 724.3 | 0.056 | 0.055 | 99.92 | 99.94 | 0 |
+| ff_cold | 628.8 / 626.8 | 1270.4 / 1260.5 | 0.036 | 0.102 | 100.0 | 100.0 | 0 |
+| ff_hot | 559.6 / 558.4 | 1164.9 / 1155.4 | 0.041 | 0.103 | 100.0 | 100.0 | 0 |
+
+The model is linear and noiseless. It does not show the post-amplifier's saturation under
+average light (section 9), the range change (section 8) or mismatch, so those records run on the
+transistors. Its eye is that of a linear system with no noise and settles fully within the bit at
+tt, so it reads 100 %.
+
+## 8. Range Change
+
+The range can be changed under light, because `alron_rngdrv` makes the new range's switches
+before it breaks the old ones. `make rangeswitch` runs the whole chain at ss_cold with 100 uA of
+average photocurrent and a 60 uA peak-to-peak PRBS7 at 500 Mb/s on top (100 ps edges), and
+changes `range_hi` with a 100 ps edge through the fixture's 1 kOhm, once each way
+(`signoff sim benches/records.toml rangeswitch --corner ss_cold --at rh=0,1`, pair extracted,
+2026-12-20, 6 min 28 s). Recovery runs from the pin's midpoint crossing to the first bit from
+which the eye holds 90 % of its settled opening with no bit decided wrongly, so its resolution is
+one bit. The largest excursion of V(iin) is taken from its settled average after the change, and
+most of it is the change of level between the ranges. The last V(iin) column gives how far the
+input leaves the band that it covers with data in the old range and the new one, where an opened
+loop would show as a slew.
+
+| Change | Settled eye (%) | Swing (mV) | Recovery (ns) | V(iin) before / settled (V) | Largest excursion (mV) | Beyond both ranges (mV) | outp zero / one (V) | outn zero / one (V) |
+|---|---|---|---|---|---|---|---|---|
+| high to low | 99.9 | 36.3 | 2.3 | 1.044 / 0.867 | +156.6 | -0.1 | 0.547 / 0.568 | 0.497 / 0.482 |
+| low to high | no eye | -18.3 | none | 0.865 / 1.096 | -256.6 | -15.9 | 0.594 / 0.582 | 0.471 / 0.477 |
+
+The change to the low range is back within the first bit, and the input stays inside both ranges'
+bands, so the open loop of review row R7 does not occur. The change to the high range gives no
+eye, because 100 uA lies above the high range's average-light limit (section 9). The input then
+settles at 1.096 V and swings 0.97 to 1.22 V with the data, so the TIA loop itself saturates, and
+the residual swing at the outputs is inverted. Above that limit the low range must be selected.
+
+## 9. Overload
+
+Average light compresses the chain, because the outputs carry it. `make overload` searches at tt
+and ss_hot for the largest average photocurrent of each range with a PRBS7 of the prbs
+testbench's amplitude on top (20 uA peak to peak in the high range, 60 uA in the low range), by
+bisection with a fixed count of steps (`signoff sim benches/records.toml overload_high
+overload_low --corner tt,ss_hot`, pair extracted, 2026-12-20, 25 min 51 s). The eye counts as
+open when it holds at least 50 % of its own swing and of the swing at the lowest average, where
+the zero bits carry no light, with no bit decided wrongly. The second condition is needed because
+the swing shrinks as the chain saturates while the eye keeps its share of it. At tt in the high
+range 90 uA still gives 63.7 % of a 5.1 mV swing, against 53.8 mV without light.
+
+| Corner | Range | Largest average (uA) | Closed at (uA) | Eye (%) | Swing (mV) | Swing, lowest average (mV) | outp zero / one (V) | outn zero / one (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | high | 77.5 | 78.8 | 96.7 | 28.2 | 53.8 | 0.804 / 0.825 | 0.630 / 0.623 |
+| tt | low | 275.0 | 280.0 | 96.9 | 20.6 | 38.2 | 0.790 / 0.804 | 0.639 / 0.633 |
+| ss_hot | high | 62.5 | 63.8 | 93.3 | 34.4 | 61.0 | 0.600 / 0.626 | 0.441 / 0.433 |
+| ss_hot | low | 220.0 | 225.0 | 95.6 | 22.3 | 42.1 | 0.582 / 0.598 | 0.450 / 0.444 |
+
+At these limits `outp` sits 0.15 to 0.20 V above `outn`, which the limiting amplifier's offset
+loop must remove (section 15). The plan estimated 37 uA and 150 uA, where it took the
+post-amplifier's input range alone. ss_cold and the ff corners were not run.
+
+## 10. Corners
 
 The corners are listed below. Every row holds at each of them unless section 4 says otherwise.
 
@@ -132,7 +280,7 @@ band, mostly through node C (131 fF, much of it the n-well that the switches and
 node A (46 fF). It damps the high range and makes the low range ring more, which set
 Cf and Cx (`doc/failures.md` section 1.9). The transimpedance moves by at most 0.03 dB.
 
-## 6. Peaking
+## 11. Peaking
 
 The peaking testbench runs `alron_fe_chain`, the same subcircuit that `alron_fe_core` uses, with
 `pk` driven from the testbench, and compares the high range with Cp switched on and off. The
@@ -146,14 +294,11 @@ with the pair extracted.
 | ss_hot | 391.3 | 329.0 | 18.9 | 3.91 | 0.72 |
 
 The project's row `peaking_gain` holds the band gained at tt to at least 10 %. Without Cp the high
-range would miss the 350 MHz row at ss_hot (329.0 MHz). The plots below show both states and both
-ranges at tt with the pair extracted (`make plots`).
+range would miss the 350 MHz row at ss_hot (329.0 MHz). The plot shows both states at tt.
 
 ![Peaking on and off, high range, tt](peaking.png)
 
-![Transimpedance of both ranges, tt](zt_ranges.png)
-
-## 7. Budgets Against Measured
+## 12. Budgets Against Measured
 
 The plan's budgets are compared below with the figures of section 4 (extracted pair).
 
@@ -174,7 +319,7 @@ of the 3.0 dB window. About 1.75 dB of it lies between the ss and ff corners at 
 mostly Rf's process spread, and each corner moves by about 0.5 dB over the supply range
 (`doc/failures.md` section 1.6).
 
-## 8. Operating Point
+## 13. Operating Point
 
 The op testbench reads power and the levels at the ports and between the blocks. The pair
 testbench `pair_op` instantiates the pair itself and reads its labelled inner nets, so it works on
@@ -193,7 +338,7 @@ section 4.
 The least margin is that of the post-amplifier tail at ss_hot, and the largest Rs that of the
 high range's drive switch at ss_cold. Outside these corners the figures lie between them.
 
-## 9. Testbenches
+## 14. Testbenches and Layout
 
 Each testbench is a plain ngspice deck in `benches/`. The photodiode model is 100 fF and 10 MOhm
 in parallel with the current source, and 50 Ohm in series to a 100 fF pad at `iin`. Each output
@@ -211,18 +356,60 @@ carries 150 fF, and steps and PRBS edges are 100 ps.
 | stab | loop gain by Tian double injection at the M1 gate, signal and dummy loops, both ranges |
 | startup | bias start from a 1 us supply ramp and from the zero-current state, reference settling |
 | peaking | high range with `pk` on and off, band and overshoot |
+| rngdrv | make-before-break overlap of each switch half at each edge |
+| model | block responses, the model's fit, its \|Zt\| error against the chain and its PRBS7 eye (`benches/model/`) |
 
 Every testbench that holds the pair loads the netlist that signoff extracts from the layout in the
 same run, because `signoff/alron.toml` gives the pair its layout. The block testbenches of
-`benches/blocks/` run outside CI from `benches/crossings.toml` (`doc/crossings.md`).
+`benches/blocks/` run outside CI from `benches/crossings.toml` (`doc/crossings.md`), and the
+records of sections 8 and 9 from `benches/records.toml`.
 
-## 10. Open Items
+Two faults are planted in CI. `tests/faults/swap_outputs.patch` crosses the output buffers, and
+the eye row catches it. `tests/faults/pk_in_low_range.patch` drives the peaking switch from the
+wrong inverter, so Cp is on in the low range and off in the high one. The fitted Q of the high
+range then falls to 0.60 to 0.62 and the row `model_q_high` catches it. The layout fault
+`tests/faults/replica_on_signal.patch` draws the replica capacitor on the signal side, and LVS of
+`signoff/alron_tia_pair.toml` catches it.
 
-The items below are not met or not built, and stand in `signoff/pending`.
+The TIA pair is drawn by `layout/alron_tia_pair.tcl` with the kit's Magic generators, in
+15,273 um². `signoff run signoff/alron_tia_pair.toml` finds no DRC error and an LVS match.
+
+![Layout of the TIA pair](layout.png)
+
+## 15. Application Notes
+
+15.1 **Average light.** The outputs are unipolar: `outp - outn` sits near 0 V with no light and
+rises by I Zt with the photocurrent, average included. The limiting amplifier must remove the
+average, with its own offset loop or AC coupling, and must decide bits at the midpoint of the one
+and zero levels. A slicer at 0 V decides every zero bit on noise and offset. An offset-cancelling
+DC loop in the front end is planned for a later version.
+
+15.2 **Range selection.** The range can be changed while light falls on the photodiode
+(section 8). Above the high range's average-light limit of section 3 the low range must be
+selected, and a system that picks the range from the average level should switch below that limit
+with some hysteresis.
+
+15.3 **The model in ngspice.** Compile the model with `make model`, load it in the deck's control
+section before the circuit is parsed, and give it a card with the parameters fitted at the wanted
+corner. `build/<run>/spec/model/CORNER/card.inc` holds the card that the model testbench fitted.
+
+    .include card.inc
+    nfe  iin range_hi outp outn vdd 0 alron_fe_fit
+    .control
+    pre_osdi alron_fe.osdi
+    .endc
+
+The card's parameters are listed in section 7. The model draws no supply current. Its input is a
+virtual ground, so a photodiode model at `iin` must be the one it was fitted with, and the Zt of
+another photodiode capacitance must be fitted again. A long pattern through the model runs in
+minutes where the transistors take hours (`make model-prbs`).
+
+## 16. Open Items
+
+The items below are not met, and stand in `signoff/pending` or in section 4.
 
 | Item | State |
 |---|---|
-| Verilog-A model, model_zt and model_eye, and the model fault | not built |
-| Range change and overload runs | not built |
 | Zt_low at the crossings of passives against transistors | 54.10 to 57.65 dBOhm, outside the window at all four (`doc/crossings.md`) |
 | Stretch bandwidth of the high range | 381.2 MHz at ss_cold against 450 (stretch, gates nothing) |
+| signoff's wording for the extracted pair | it prints "on the schematic" for rows that simulate the extraction (a `tool:` row) |

@@ -171,3 +171,39 @@ the tail current. The save is repeated after each reset.
 
 4.3 **Offset printed twice.** The offset row takes one value a sample, so the low range's
 offset is printed under its own name (vos_low_mv).
+
+## 5. Model
+
+5.1 **Biquad and zero alone.** The first fit gave each range's TIA response two poles and one
+zero and the post-amplifier one pole. Over 1 MHz to 1.5 times the -3 dB frequency it left up to
+1.10 dB of error in the low range at tt, and the fitted zero lay in the right half-plane at every
+corner. The TIA has a third pole well inside that band (SF2 and the drive switch into node C), and
+the zero took its phase. Each range now has its own later pole and the post-amplifier a pole pair,
+and the largest error at the five corners fell to 0.10 dB. The zero stays in the right half-plane
+(-2.3 to -10 GHz). It is the photocurrent that reaches the output through Rf before the loop
+answers. Cp shows up as the high range's Q, about 0.8 with Cp and 0.6 without, which is what the
+plan predicts, and not as a zero.
+
+5.2 **Model states.** With a separate set of states for each range, eight internal nodes in all,
+the model's AC response in ngspice rose to a flat 74 dBOhm above 1 GHz while each state alone was
+correct. A two-stage test model with four states was correct. One set of TIA states whose
+coefficients the range pin selects fixed it (five internal nodes). Written as `tn * ddt(V(x))`,
+the same model stalled in a transient at 271 ns of a 282 ns PRBS7 run, with the step shrinking to
+1e-13 s. It is now written with the charge form `ddt(tn * V(x))`, which runs the PRBS7 in 1.5 s.
+Because tn follows the range pin, a range change kicks the states, so the model is not used for
+the range change (section 3 of the datasheet gives that run on the transistors).
+
+## 6. Range change and overload
+
+6.1 **High range at 100 uA.** In `make rangeswitch` at ss_cold (pair extracted) the change to the
+high range under 100 uA of average light gives no eye. V(iin) settles at 1.096 V and swings 0.97
+to 1.22 V with the data, so the TIA loop itself saturates, not only the post-amplifier, and the
+outputs show an inverted residual swing of -18 mV. The likely cause, not probed inside the pair,
+is node C at its lower limit, so that the sense tap follows C plus I Rs. The design is not changed.
+100 uA lies above the high range's limit of 62.5 uA (ss_hot) from `make overload`, and the
+datasheet states that the low range must be selected above that limit.
+
+6.2 **Eye criterion under light.** The first overload search held the eye to 50 % of its own
+swing only. At tt in the high range 90 uA passed with 63.7 % of a 5.1 mV swing, against 53.8 mV
+without light, because the swing shrinks as the chain saturates. The search now also needs 50 %
+of the swing at the lowest average, which sets every limit of the record.
