@@ -25,7 +25,7 @@ beta-multiplier bias complete the chain. The datasheet is `doc/datasheet.md`.
 
 The table below comes from `signoff run signoff/alron.toml` on 2026-12-20 at the corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot. The TIA pair is drawn, and every testbench that holds it
-simulates its Magic extraction with capacitance (CI took 13 min 16 s for `make test`). The other blocks are schematics with estimated
+simulates its Magic extraction with capacitance (CI took 14 min 41 s for `.ci/run` in a fresh clone). The other blocks are schematics with estimated
 wire loads. "Worst" is the worst corner's figure and "tt" the typical one. signoff labels every
 row "on the schematic" whatever the pair's netlist is, so the source is given here.
 
@@ -56,10 +56,11 @@ row "on the schematic" whatever the pair's netlist is, so the source is given he
 | sat_margin (project) | at least 30 mV | 102.1 | 64.6 | ss_hot | met, extraction |
 | model_q_high (project) | at least 0.7 | 0.826 | 0.764 | ff_hot | met, model fit from the extraction |
 
-The verdict of that run is SIGNOFF OPEN_OR_PASS. `signoff run signoff/alron_tia_pair.toml`, the
-drawn pair alone with DRC, LVS and its extraction, ends SIGNOFF PASS. `signoff/pending` lists the
-low range's Zt at the crossings of passives against transistors, a case outside CI
-(`doc/crossings.md`), and one `tool:` row.
+The verdict of that run is SIGNOFF PASS, with both planted faults caught, and `signoff run
+signoff/alron_tia_pair.toml`, the drawn pair alone with DRC, LVS and its extraction, ends SIGNOFF
+PASS too. Only SIGNOFF PASS is signed off. The stretch row bw_high_stretch is missed and gates
+nothing. `signoff/pending` lists the low range's Zt at the crossings of passives against
+transistors, a case outside CI that misses the window (`doc/crossings.md`), and one `tool:` row.
 
 ## 2. Commands
 

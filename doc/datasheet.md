@@ -56,9 +56,10 @@ of tt and ss_hot in the overload record of section 9. The other corners were not
 ## 4. Electrical Characteristics
 
 The table gives every row of the specification at tt and at its worst corner, with the corners of
-section 10. The figures come from `signoff run signoff/alron.toml` on 2026-12-20 (CI, `make
-test`), with the TIA pair extracted and the other blocks schematic. Noise is a `.noise` estimate,
-output noise from 1 MHz to 1 GHz over the midband transimpedance at 10 MHz.
+section 10. The figures come from `signoff run signoff/alron.toml` on 2026-12-20 (`.ci/run` in a
+fresh clone, verdict SIGNOFF PASS), with the TIA pair extracted and the other blocks schematic.
+Noise is a `.noise` estimate, output noise from 1 MHz to 1 GHz over the midband transimpedance at
+10 MHz.
 
 | Figure | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
@@ -391,7 +392,8 @@ with some hysteresis.
 
 15.3 **The model in ngspice.** Compile the model with `make model`, load it in the deck's control
 section before the circuit is parsed, and give it a card with the parameters fitted at the wanted
-corner. `build/<run>/spec/model/CORNER/card.inc` holds the card that the model testbench fitted.
+corner. After `make test`, `build/signoff/alron/spec/model/CORNER/card.inc` holds the card that
+the model testbench fitted at that corner.
 
     .include card.inc
     nfe  iin range_hi outp outn vdd 0 alron_fe_fit
