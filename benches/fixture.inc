@@ -7,6 +7,11 @@ vsup  vdd 0 {vdd}
 vrng  rng 0 {rh*vdd}
 rrng  rng range_hi 1k
 
+* DC loop pin, closed unless a testbench sets lp=0
+.param lp=1
+vloop lpin 0 {lp*vdd}
+rloop lpin dc_loop_on 1k
+
 * photodiode bench model, cathode held at vdd
 cpd   pd pdk 100f
 rpd   pd pdk 10meg

@@ -6,7 +6,7 @@
 .param rh=1
 
 iph   pdk pd dc 0 ac 1
-xfe   iin range_hi outp outn vdd 0 alron_fe
+xfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe
 
 .control
 * midband transimpedance

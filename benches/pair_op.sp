@@ -8,17 +8,19 @@
 * the pair itself, so that its labelled inner nets can be read
 xbias  vdd 0 nb pb alron_bias
 xrng   range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
-xpair  iin iin in_d in_d pk hi hi_b lo lo_b nb pb out_s out_d vdd 0 alron_tia_pair
+xpair  iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
 xback  out_s out_d nb outp outn vdd 0 alron_fe_back
-cw_nb     nb    0 40f
-cw_pb     pb    0 15f
-cw_hi     hi    0 20f
-cw_hi_b   hi_b  0 20f
+xloop  outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
+cw_nb     nb    0 50f
+cw_pb     pb    0 20f
+cw_hi     hi    0 25f
+cw_hi_b   hi_b  0 25f
 cw_lo     lo    0 20f
 cw_lo_b   lo_b  0 20f
 cw_pk     pk    0 10f
 
-* DC photocurrent into each TIA; all of it flows through Rf and the drive switch
+* DC photocurrent into each TIA; with the DC loop held open all of it flows
+* through Rf and the drive switch
 iph   pdk pd dc {isig}
 iinj  0 in_d dc {idum}
 
@@ -29,6 +31,10 @@ xsink_s  dsink_s nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=75 nf=8 ad='int((nf+1)/2
 xsink_d  dsink_d nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=75 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 .control
+set num_threads=1
+alterparam lp=0
+reset
+
 * zero light, high range: node B and the post-amplifier tail
 op
 let vb_sig = v(xpair.xsig.b)

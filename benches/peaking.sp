@@ -14,7 +14,7 @@ iph   pdk pd dc 0 ac 1 pulse(0 {istep} 2n 100p 100p 30n 60n)
 
 * the chain of alron_fe_core, driven here with pk brought out
 xrng   range_hi hi hi_b lo lo_b pk_drv vdd 0 alron_rngdrv
-xchain iin iin in_d in_d pk hi hi_b lo lo_b outp outn vdd 0 alron_fe_chain
+xchain iin iin in_d in_d pk hi hi_b lo lo_b dc_loop_on vint vint outp outn vdd 0 alron_fe_chain
 cw_hi     hi     0 20f
 cw_hi_b   hi_b   0 20f
 cw_lo     lo     0 20f

@@ -9,7 +9,7 @@
 * photocurrent follows the 0/1 V pattern, 100 ps edges
 bph   pdk pd i = {amp} * v(stim)
 rstim stim 0 1meg
-xfe   iin range_hi outp outn vdd 0 alron_fe
+xfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe
 
 .control
 save v(outp) v(outn)

@@ -6,7 +6,7 @@
 .param rh=1 vsig=0 isig=0 vdum=0 idum=0
 
 iph   pdk pd dc 0
-xcore iin g_s in_d g_d range_hi outp outn vdd 0 alron_fe_core
+xcore iin g_s in_d g_d range_hi dc_loop_on vint vint outp outn vdd 0 alron_fe_core
 
 * probes between the input node (returning) and the M1 gate (sent)
 vprs  g_s iin  dc 0 ac {vsig}

@@ -6,7 +6,7 @@
 .param rh=1 istep=10u
 
 iph   pdk pd dc 0 pulse(0 {istep} 2n 100p 100p 30n 60n)
-xfe   iin range_hi outp outn vdd 0 alron_fe
+xfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe
 
 .control
 save v(outp) v(outn)

@@ -211,6 +211,8 @@ def parse_args(argv):
     eye.add_argument("--bits", type=int, default=PERIOD)
     eye.add_argument("--skip", type=int, default=8)
     eye.add_argument("--polarity", choices=["+", "-"], default="+")
+    eye.add_argument("--against", action="append", default=[], metavar="NAME=REFERENCE",
+                     help="also give the opening of run NAME over the swing of run REFERENCE")
     eye.add_argument("runs", nargs="+", metavar="NAME=FILE")
     return parser.parse_args(argv)
 
@@ -242,6 +244,14 @@ def run_eye(args):
             raise MeasureError(f"run {name} given twice")
         runs.append((name, os.path.join(folder, path)))
 
+    names = [run[0] for run in runs]
+    pairs = []
+    for item in args.against:
+        name, separator, reference = item.partition("=")
+        if not separator or name not in names or reference not in names or name == reference:
+            raise MeasureError(f"--against {item!r} must name two different runs")
+        pairs.append((name, reference))
+
     results = []
     for name, path in runs:
         times_ns, values = read_wrdata(path)
@@ -258,6 +268,18 @@ def run_eye(args):
         print(f"delay_{name}_ns = {delay:.3f}")
     print(f"errors = {sum(result[0] for result in results)}")
     print(f"eye_min_pct = {min(result[1] for result in results):.3f}")
+
+    # Opening under light over the swing in the dark
+    if pairs:
+        by_name = dict(zip(names, results))
+        ratios = []
+        for name, reference in pairs:
+            _, eye, swing, _ = by_name[name]
+            opening = eye / 100 * abs(swing)
+            ratio = 100 * opening / abs(by_name[reference][2])
+            ratios.append(ratio)
+            print(f"eye_{name}_of_{reference}_pct = {ratio:.3f}")
+        print(f"eye_against_min_pct = {min(ratios):.3f}")
 
 
 def main(argv=None):

@@ -100,8 +100,10 @@ def write_wrdata(path, times, values):
     return path
 
 
-def measure(*runs, polarity="+"):
+def measure(*runs, polarity="+", against=()):
     args = ["eye", "--bit-ns", BIT, "--lead-ns", LEAD, "--polarity", polarity]
+    for pair in against:
+        args += ["--against", pair]
     result = run(*args, *[f"{name}={path}" for name, path in runs])
     assert result.returncode == 0, result.stderr
     figures = {}
@@ -262,6 +264,47 @@ def test_errors_add_over_runs(tmp_path, stim):
     assert figures["errors_low"] == DECIDED
     assert figures["errors"] == DECIDED
     assert figures["eye_min_pct"] == pytest.approx(-100, abs=0.01)
+
+
+@pytest.mark.parametrize("scales", [(0.4, 0.7), (0.7, 0.4)])
+def test_opening_against_dark_swing(tmp_path, stim, scales):
+    # Under light each swing shrinks to a share of the dark one, with an offset
+    times, values = ideal(stim, 0.5)
+    runs = [("high", write_wrdata(tmp_path / "high.txt", times, values)),
+            ("low", write_wrdata(tmp_path / "low.txt", times, 2 * values))]
+    for (name, _), scale in zip(list(runs), scales):
+        factor = 1 if name == "high" else 2
+        lit = 0.5 + scale * factor * (values - ZERO)
+        runs.append((f"{name}_lit", write_wrdata(tmp_path / f"{name}_lit.txt", times, lit)))
+    figures = measure(*runs, against=["high_lit=high", "low_lit=low"])
+
+    assert figures["eye_high_lit_pct"] == pytest.approx(100, abs=0.01)
+    assert figures["eye_high_lit_of_high_pct"] == pytest.approx(100 * scales[0], abs=0.05)
+    assert figures["eye_low_lit_of_low_pct"] == pytest.approx(100 * scales[1], abs=0.05)
+    assert figures["eye_against_min_pct"] == pytest.approx(100 * min(scales), abs=0.05)
+    assert figures["errors"] == 0
+
+
+def test_inverted_light_run_against_dark(tmp_path, stim):
+    times, values = ideal(stim, 0.5)
+    dark = write_wrdata(tmp_path / "dark.txt", times, values)
+    lit = write_wrdata(tmp_path / "lit.txt", times, ONE + ZERO - values)
+    figures = measure(("dark", dark), ("lit", lit), against=["lit=dark"])
+
+    assert figures["errors_lit"] == DECIDED
+    assert figures["eye_lit_of_dark_pct"] == pytest.approx(-100, abs=0.01)
+    assert figures["eye_against_min_pct"] < 0
+
+
+@pytest.mark.parametrize("pair", ["lit=absent", "absent=dark", "lit=lit", "lit"])
+def test_against_needs_two_runs(tmp_path, stim, pair):
+    times, values = ideal(stim, 0.5)
+    dark = write_wrdata(tmp_path / "dark.txt", times, values)
+    lit = write_wrdata(tmp_path / "lit.txt", times, values)
+    result = run("eye", "--against", pair, f"dark={dark}", f"lit={lit}")
+    assert result.returncode != 0
+    assert "--against" in result.stderr
+    assert "Traceback" not in result.stderr
 
 
 def test_relative_path_from_signoff_dir(tmp_path, stim):

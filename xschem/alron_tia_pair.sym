@@ -10,9 +10,9 @@ E {}
 T {----------------------------------------------------------------
 alron_tia_pair.sym  signal and dummy TIA pair
 ----------------------------------------------------------------} -120 -300 0 0 0.2 0.2 {hide=true}
-B 4 -100 -120 100 120 {}
+B 4 -100 -120 100 180 {}
 T {@symname} -60 -140 0 0 0.25 0.25 {}
-T {@name} -60 125 0 0 0.25 0.25 {}
+T {@name} -60 185 0 0 0.25 0.25 {}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=in_s dir=inout}
 L 4 -120 -100 -100 -100 {}
 T {in_s} -95 -106 0 0 0.15 0.15 {}
@@ -46,6 +46,15 @@ T {nb} -95 74 0 0 0.15 0.15 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=pb dir=in}
 L 4 -120 100 -100 100 {}
 T {pb} -95 94 0 0 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=gf_s dir=in}
+L 4 -120 120 -100 120 {}
+T {gf_s} -95 114 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=gc_s dir=in}
+L 4 -120 140 -100 140 {}
+T {gc_s} -95 134 0 0 0.15 0.15 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=gf_d dir=in}
+L 4 -120 160 -100 160 {}
+T {gf_d} -95 154 0 0 0.15 0.15 {}
 B 5 117.5 -102.5 122.5 -97.5 {name=out_s dir=out}
 L 4 100 -100 120 -100 {}
 T {out_s} 95 -106 0 1 0.15 0.15 {}

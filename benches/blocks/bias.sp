@@ -1,19 +1,24 @@
 * ----------------------------------------------------------------------------
 * bias.sp  bias currents and start-up under the real gate loads
 * ----------------------------------------------------------------------------
+.include ../../spice/alron_fe.spice
 .param zs=0 vdrain_n=0.30 vdrain_p=0.82
 
 * zs=0: 1 us supply ramp from zero; zs=1: supply up, core held at zero current
 vsup  vdd 0 pwl(0 {zs*vdd} 1u {vdd})
 vrng  rng 0 pwl(0 {zs*vdd} 1u {vdd})
 rrng  rng range_hi 1k
+rlp   rng dc_loop_on 1k
 
 xbias vdd 0 nb pb alron_bias
-.ic v(xbias.nbc)=0 v(nb)=0
+* every node of the core and its mirrors in the zero-current state
+.ic v(xbias.nbc)=0 v(xbias.ns)=0 v(xbias.nbm)=0 v(nb)=0 v(xbias.su)=0
++   v(xbias.pbc)={zs*vdd} v(xbias.pbm)={zs*vdd} v(pb)={zs*vdd}
 
 * every block that the bias feeds, as in the top level
 xrng  range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
-xpair iin iin in_d in_d pk hi hi_b lo lo_b nb pb out_s out_d vdd 0 alron_tia_pair
+xpair iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
+xloop outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
 xref  out_d ref 0 alron_reflpf
 xpost ref out_s pa_p pa_n nb vdd 0 alron_postamp
 xbufp pa_p outp nb vdd 0 alron_outbuf

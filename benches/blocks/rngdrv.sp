@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * rngdrv.sp  range driver, make-before-break overlap at the switch gates
 * ----------------------------------------------------------------------------
+.include ../../spice/alron_fe.spice
 
 * Overlap is the time that the old and the new range's switches conduct
 * together, taken as the old gate crossing minus the new gate crossing. The
@@ -16,9 +17,12 @@ rrng  rng range_hi 1k
 
 xrng  range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
 
-* the real switch gates: the TIA pair, biased and with its loops closed
+* the real switch gates: the TIA pair, biased and with its loops closed, and
+* the DC loop held open, whose range switches load hi and hi_b too
 xbias vdd 0 nb pb alron_bias
-xpair iin iin in_d in_d pk hi hi_b lo lo_b nb pb out_s out_d vdd 0 alron_tia_pair
+xpair iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
+vlp   dc_loop_on 0 dc 0
+xloop out_s out_s dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
 cpd   iin 0 100f
 cpad  iin 0 100f
 rpd   iin 0 10meg

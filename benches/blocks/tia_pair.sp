@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * tia_pair.sp  signal TIA transimpedance, bandwidth and loop margin
 * ----------------------------------------------------------------------------
+.include ../../spice/alron_fe.spice
 .include ../fixture.inc
 .param rh=1 iac=1 vsig=0 isig=0 vdum=0 idum=0
 
@@ -11,7 +12,10 @@ xbias vdd 0 nb pb alron_bias
 xrng  range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
 
 * the pair, both loops closed through the probes
-xpair iin g_s in_d g_d pk hi hi_b lo lo_b nb pb out_s out_d vdd 0 alron_tia_pair
+xpair iin g_s in_d g_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
+
+* the DC loop held open, so that the sinks carry I0
+xloop outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
 vprs  g_s iin  dc 0 ac {vsig}
 iprs  0   g_s  dc 0 ac {isig}
 vprd  g_d in_d dc 0 ac {vdum}
@@ -38,6 +42,9 @@ cw_lb    lo_b  0 20f
 cw_pk    pk    0 10f
 
 .control
+set num_threads=1
+alterparam lp=0
+reset
 save v(iin) v(out_s) v(out_d) v(g_s) v(g_d) i(vprs) i(vprd)
 
 * ----------------------------------------------------------------------------

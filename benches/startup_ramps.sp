@@ -1,0 +1,46 @@
+* ----------------------------------------------------------------------------
+* startup_ramps.sp  bias start-up on slow supply ramps, both supply ends
+* ----------------------------------------------------------------------------
+.include ../spice/alron_fe.spice
+.param vend=1.62 tr=100u
+
+vsup  vdd 0 pwl(0 0 {tr} {vend})
+vrng  range_hi 0 dc 0
+vlp   dc_loop_on 0 pwl(0 0 {tr} {vend})
+cpd   iin 0 100f
+rpd   iin 0 10meg
+xfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe
+cload_p outp 0 150f
+cload_n outn 0 150f
+
+.control
+set num_threads=1
+save @m.xfe.xcore.xchain.xback.xpost.xm3.msky130_fd_pr__nfet_01v8[id]
++    @m.xfe.xcore.xchain.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+
+* The tail current 10 us after the ramp ends, in % of its value 40 us later,
+* for 100 us and 1 ms ramps to 1.62 V and to 1.98 V.
+foreach ramp 100u 1m
+  foreach supply 1.62 1.98
+    alterparam tr=$ramp
+    alterparam vend=$supply
+    reset
+    let t_end = $ramp
+    let t_stop = t_end + 50e-6
+    let t_max = t_end / 500
+    tran $&t_max $&t_stop 0 $&t_max
+    let itail = @m.xfe.xcore.xchain.xback.xpost.xm3.msky130_fd_pr__nfet_01v8[id]
+    let t_check = t_end + 10e-6
+    let t_last = t_end + 45e-6
+    meas tran i_check find itail at=$&t_check
+    meas tran i_final avg itail from=$&t_last to=$&t_stop
+    let ramp_end_pct = 100 * i_check / i_final
+    print ramp_end_pct
+    let i_start = @m.xfe.xcore.xchain.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+    meas tran i_start_end avg i_start from=$&t_last to=$&t_stop
+    let i_startup_na = 1e9 * i_start_end
+    print i_startup_na
+  end
+end
+.endc
+.end
