@@ -31,6 +31,7 @@ save @m.xfe.xcore.xchain.xback.xpost.xm3.msky130_fd_pr__nfet_01v8[id] v(xfe.xcor
 tran 2n 20u
 let itail = @m.xfe.xcore.xchain.xback.xpost.xm3.msky130_fd_pr__nfet_01v8[id]
 meas tran itail_end avg itail from=19u to=20u
+set itail_running = "$&itail_end"
 let level = 0.9 * itail_end
 meas tran t_ramp when itail=level cross=last
 let t_start_us = 1e6 * t_ramp
@@ -41,14 +42,17 @@ meas tran t_ref when ref_error=1e-3 cross=last
 let t_ref_settle_us = 1e6 * t_ref
 print t_ref_settle_us
 
-* from the zero-current state
+* from the zero-current state, against the current that the ramp reached,
+* so that a core that stays off finds no crossing
 alterparam zs=1
 reset
+save @m.xfe.xcore.xchain.xback.xpost.xm3.msky130_fd_pr__nfet_01v8[id]
++    @m.xfe.xcore.xchain.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
 tran 2n 20u
 let itail = @m.xfe.xcore.xchain.xback.xpost.xm3.msky130_fd_pr__nfet_01v8[id]
 meas tran itail_begin find itail at=2n
 meas tran itail_end0 avg itail from=19u to=20u
-let level = 0.9 * itail_end0
+let level = 0.9 * $itail_running
 meas tran t_zero when itail=level cross=last
 let t_start_us = 1e6 * t_zero
 print t_start_us

@@ -57,25 +57,25 @@ T {replica: 100 fF photodiode plus 100 fF pad} 660 340 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -140 0 0 {name=p16 lab=gf_s}
 C {ipin.sym} -400 -120 0 0 {name=p17 lab=gc_s}
 C {ipin.sym} -400 -100 0 0 {name=p18 lab=gf_d}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MFS L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MFS L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l_MFS_d lab=in_s}
 C {lab_pin.sym} -20 500 0 0 {name=l_MFS_g lab=gf_s}
 C {lab_pin.sym} 20 530 0 1 {name=l_MFS_s lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=l_MFS_b lab=vss}
-T {fine sink: I0 of 6 or 25 uA up to 40 uA, L 4 for low gm and noise} 60 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MCS L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fine sink: I0 of 6 or 25 uA up to 40 uA, small for input capacitance} 60 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MCS L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l_MCS_d lab=in_s}
 C {lab_pin.sym} 380 500 0 0 {name=l_MCS_g lab=gc_s}
 C {lab_pin.sym} 420 530 0 1 {name=l_MCS_s lab=vss}
 C {lab_pin.sym} 420 500 0 1 {name=l_MCS_b lab=vss}
-T {coarse sink: off in the dark, 1 mA at Vgs 1.25 V at ss_cold} 460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MFD L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {coarse sink: off in the dark, 1.1 mA at Vgs 1.3 V at ss_cold, short for 3 fF} 460 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MFD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l_MFD_d lab=in_d}
 C {lab_pin.sym} -20 800 0 0 {name=l_MFD_g lab=gf_d}
 C {lab_pin.sym} 20 830 0 1 {name=l_MFD_s lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l_MFD_b lab=vss}
 T {dummy fine sink: held at I0, matches MFS} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MCD L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MCD L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l_MCD_d lab=in_d}
 C {lab_pin.sym} 380 800 0 0 {name=l_MCD_g lab=vss}
 C {lab_pin.sym} 420 830 0 1 {name=l_MCD_s lab=vss}

@@ -26,8 +26,9 @@ beta-multiplier bias complete the chain. The datasheet is `doc/datasheet.md`.
 The table below comes from `signoff run signoff/alron.toml` on 2026-12-20 at the corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot. The TIA pair is drawn, and every testbench that holds it
 simulates its Magic extraction with capacitance (CI took 14 min 41 s for `.ci/run` in a fresh clone). The other blocks are schematics with estimated
-wire loads. "Worst" is the worst corner's figure and "tt" the typical one. signoff labels every
-row "on the schematic" whatever the pair's netlist is, so the source is given here.
+wire loads. "Worst" is the worst corner's figure and "tt" the typical one. signoff marks each
+row "on the schematic" because every testbench also holds blocks that are still schematics, and its
+closing note names them. The source of each figure is therefore given here.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|

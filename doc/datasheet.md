@@ -94,8 +94,8 @@ The project adds the rows below to the specification's. They come from the same 
 | Fitted Q of the high range's pole pair | at least 0.7 | 0.826 | 0.764 | ff_hot | model fit (extraction) |
 
 The PRBS eye has no noise in it, because ngspice's devices are silent in a transient. signoff
-prints "on the schematic" beside every row whatever the pair's netlist is, so the source column is
-the one to read.
+prints "on the schematic" beside every row because every testbench also holds blocks that are still
+schematics (its closing note names them), so the source column is the one to read.
 
 ## 5. Operation
 
@@ -414,4 +414,3 @@ The items below are not met, and stand in `signoff/pending` or in section 4.
 |---|---|
 | Zt_low at the crossings of passives against transistors | 54.10 to 57.65 dBOhm, outside the window at all four (`doc/crossings.md`) |
 | Stretch bandwidth of the high range | 381.2 MHz at ss_cold against 450 (stretch, gates nothing) |
-| signoff's wording for the extracted pair | it prints "on the schematic" for rows that simulate the extraction (a `tool:` row) |
