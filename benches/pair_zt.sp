@@ -7,7 +7,13 @@
 * bias, range control and the pair with both loops closed
 xbias  vdd 0 nb pb alron_bias
 xrng   range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
-xpair  iin iin in_d in_d pk hi hi_b lo lo_b nb pb out_s out_d vdd 0 alron_tia_pair
+xpair  iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s 0 gf_d out_s out_d vdd 0 alron_tia_pair
+
+* DC loop held: fine sinks at about 6 uA each, signal coarse sink off
+xmgf_s  gf_s gf_s 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmgp_s  gf_s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmgf_d  gf_d gf_d 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmgp_d  gf_d pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * next stages as the load
 xref   out_d ref 0 alron_reflpf
@@ -28,6 +34,8 @@ cw_hi_b   hi_b  0 20f
 cw_lo     lo    0 20f
 cw_lo_b   lo_b  0 20f
 cw_pk     pk    0 10f
+cw_gf_s   gf_s  0 20f
+cw_gf_d   gf_d  0 20f
 
 iph   pdk pd dc 0 ac 1
 

@@ -31,6 +31,8 @@ set sizes {
     cf     sky130_fd_pr__cap_mim_m3_1      8.25    8.25   1    1
     cx     sky130_fd_pr__cap_mim_m3_1      2.5     2.5    1    1
     crep   sky130_fd_pr__cap_mim_m3_1      10      10     1    1
+    fine   sky130_fd_pr__nfet_01v8         2       2      1    1
+    coarse sky130_fd_pr__nfet_01v8         6       0.15   2    1
 }
 
 # ----------------------------------------------------------------------------
@@ -62,30 +64,46 @@ set terminals {
     cf    {in m}
     cx    {m f}
     crep  {in vss}
+    fine   {in gf vss vss}
+    coarse {in gc vss vss}
 }
 
 set globals {vdd vss nb pb pk hi hi_b lo lo_b}
-set ports   {in g out}
+set ports   {in g out gf gc}
+
+# The dummy TIA's coarse sink is held off, so its gate net is vss.
+set held    {gc}
+
+# The DC loop sinks take their gates from below, clear of the drains that
+# rise to the input tracks.
+set gates_below {fine coarse}
 
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ----------------------------------------------------------------------------
 # A channel lists its tracks. A row of kind mirror lists its devices from the
 # axis outward, the signal TIA to the left. A row of kind interleave lists
-# its devices left to right as NAME:SIDE, with s, d, or x for a dummy.
+# its devices left to right as NAME:SIDE, with s, d, or x for a dummy; a
+# bare name of a device split into units stands for its common-centroid
+# sequence, and a tap there is a substrate tap.
 # The PMOS of a mirror row share one n-well per TIA, and each tap listed ties
 # it to their body. No diffusion lies more than 15 um from a tap. A tap next
 # to the axis keeps the gate stubs clear of the pb and vdd spines there.
+# A number in an interleave row is the distance between its neighbours.
+# The DC loop sinks share the feedback-resistor row, along its top, and
+# their drains rise straight to the input tracks, so the inputs gain no
+# track of their own. The fine sinks are mirrored about the axis like the
+# rest of the pair; an interleaved pair would bring in_d 9 um along in_s.
 
 set plan {
     channel  {g}
-    row      interleave  m1   {vss a}
+    row      interleave  {tap m1 tap}  {vss a}
     channel  {g pb}
     row      mirror      {tap mpl}  {a vdd}
     channel  {pb a pk nb}
     row      mirror      {sf1 sink pkon}  {vdd b vss cpb}
-    channel  {a pk nb m f vss}
-    row      interleave  {rfl:x rfl:s rfl:d rfx:s rfx:d rl:s rl:d rl:x}  {}
+    channel  {a pk nb gf gc m f vss}
+    row      interleave  {coarse:s tap fine:x fine:s 1.0 rfl:x rfl:s rfl:d rfx:s rfx:d rl:s rl:d rl:x 1.0 fine:d fine:x tap coarse:d}  {vss}
     channel  {in m f vdd vss b cpb}
     row      mirror      {cp cf cx crep:d}  {}
     channel  {hi lo}
@@ -209,8 +227,9 @@ proc centres {layers names {tall 0}} {
 # ----------------------------------------------------------------------------
 
 proc net_name {net side} {
-    global globals ports
+    global globals ports held
     if {$side eq "x" || $net in $globals} { return [expr {$side eq "x" ? "vss" : $net}] }
+    if {$side eq "d" && $net in $held} { return vss }
     if {$net in $ports} { return ${net}_$side }
     return [expr {$side eq "s" ? "xsig_$net" : "xdum_$net"}]
 }
@@ -239,9 +258,12 @@ proc slots {names base {shared 0}} {
             set y [expr {$y + $track_pitch}]
         } else {
             foreach side {s d} {
-                dict set result [net_name $net $side] $y
-                if {!$shared || $side eq "d"} { set y [expr {$y + $track_pitch}] }
+                set name [net_name $net $side]
+                if {$name in $globals} { continue }
+                dict set result $name $y
+                if {!$shared} { set y [expr {$y + $track_pitch}] }
             }
+            if {$shared} { set y [expr {$y + $track_pitch}] }
         }
     }
     return [list $result $y]
@@ -260,11 +282,11 @@ proc size_of {name} {
     error "no size for $name"
 }
 
-proc mos_cell {model w l nf guard} {
+proc mos_cell {model w l nf guard low} {
     global cells
-    set key [list $model $w $l $nf $guard]
+    set key [list $model $w $l $nf $guard $low]
     if {![info exists cells($key)]} {
-        set cell [make_cell $model w $w l $l nf $nf guard $guard topc 1 botc 0 \
+        set cell [make_cell $model w $w l $l nf $nf guard $guard topc [expr {!$low}] botc $low \
             full_metal 1]
         set layers [shapes $cell]
         set cells($key) [list $cell $layers [extent $layers]]
@@ -280,19 +302,42 @@ proc place {cell x y name} {
 
 # MOS: strips alternate drain and source. Tracks cross the strips at the
 # row's own heights; gates leave through stacked vias to the channels.
+# A strip whose net has no track in its row rises in m3 to the channel that
+# holds it, from the side facing the axis if the device has one finger. The
+# gates of such a device leave by the other channel from its outer end; if a
+# gate stub has to cross the device, every stub steps out past that end.
 proc draw_mos {info x y nets tracks above below name} {
     lassign $info cell layers ext
     lassign $nets drain gate source body
     place $cell $x $y $name
 
     set strips [centres $layers {ndiffc pdiffc}]
+    set dummy [expr {$gate eq "vss" && $drain eq "vss"}]
+    set climb ""
+    set swap [expr {[llength $strips] == 2 && $x > 0 && ![dict exists $tracks $drain]}]
     set index 0
     foreach strip $strips {
-        set net [expr {$index % 2 == 0 ? $source : $drain}]
-        if {$gate eq "vss" && $drain eq "vss"} { set net vss }
+        set net [expr {($index + $swap) % 2 == 0 ? $source : $drain}]
+        if {$dummy} { set net vss }
         set sx [expr {$x + [lindex $strip 0]}]
-        via 1 $sx [dict get $tracks $net]
-        pin $net $sx [dict get $tracks $net]
+        if {[dict exists $tracks $net]} {
+            via 1 $sx [dict get $tracks $net]
+            pin $net $sx [dict get $tracks $net]
+        } else {
+            set climb [expr {[dict exists $below $net] ? "down" : "up"}]
+            if {$climb eq "down"} {
+                set vy [expr {$y + [lindex $strip 3] + 0.35}]
+                set ty [dict get $below $net]
+            } else {
+                set vy [expr {$y + [lindex $strip 5] - 0.35}]
+                set ty [dict get $above $net]
+            }
+            via 1 $sx $vy
+            via 2 $sx $vy
+            vwire metal3 $sx $vy $ty
+            via 2 $sx $ty
+            pin $net $sx $ty
+        }
         incr index
     }
 
@@ -314,26 +359,36 @@ proc draw_mos {info x y nets tracks above below name} {
     }
 
     # Dummy fingers: short gates to the strips.
-    if {$gate eq "vss"} {
-        lassign $ext ex1 ey1 ex2 ey2
-        set sy [lindex [lindex $strips 0] 5]
+    if {$dummy} {
+        lassign [lindex $strips 0] - - sx1 sy1 - sy2
+        set sx2 [lindex $strips end 4]
         foreach group [list $top $bottom] sign {1 -1} {
             if {$group eq ""} { continue }
             set py [lindex [lindex $group 0] 1]
-            rect metal1 [expr {$x + [lindex [lindex $strips 0] 2]}] [expr {$y + $sign * ($sy - 0.2)}] \
-                [expr {$x + [lindex [lindex $strips end] 4]}] [expr {$y + $py + $sign * 0.115}]
+            set sy [expr {$sign > 0 ? $sy2 - 0.2 : $sy1 + 0.2}]
+            rect metal1 [expr {$x + $sx1}] [expr {$y + $sy}] [expr {$x + $sx2}] [expr {$y + $py + $sign * 0.115}]
         }
         return
     }
 
-    foreach group [list $top $bottom] channel [list $above $below] sign {1 -1} {
+    set outer [expr {$x + ($x < 0 ? [lindex $strips 0 0] : [lindex $strips end 0])}]
+    if {($climb eq "up" && $top ne "") || ($climb eq "down" && $bottom ne "")} {
+        set outer [expr {$outer + ($x < 0 ? -0.4 : 0.4)}]
+    }
+    foreach group [list $top $bottom] near [list $above $below] far [list $below $above] \
+        side {up down} sign {1 -1} {
         if {$group eq ""} { continue }
         set first [lindex $group 0]; set last [lindex $group end]
         set py [expr {$y + [lindex $first 1]}]
-        rect metal1 [expr {$x + [lindex $first 0] - 0.145}] [expr {$py - 0.115}] \
-            [expr {$x + [lindex $last 0] + 0.145}] [expr {$py + 0.115}]
         set stub [expr {$sign > 0 ? $last : $first}]
         set gx [expr {$x + [lindex $stub 0]}]
+        set channel $near
+        if {$climb ne ""} {
+            set gx $outer
+            if {$side eq $climb} { set channel $far }
+        }
+        rect metal1 [expr {min($x + [lindex $first 0] - 0.145, $gx - 0.16)}] [expr {$py - 0.115}] \
+            [expr {max($x + [lindex $last 0] + 0.145, $gx + 0.16)}] [expr {$py + 0.115}]
         set gy [expr {$py + $sign * 0.045}]
         via 1 $gx $gy
         via 2 $gx $gy
@@ -415,7 +470,7 @@ proc draw_cap {info x y nets below name} {
 # ----------------------------------------------------------------------------
 
 proc unit_info {name} {
-    global tap_width
+    global tap_width tapped gates_below
     if {$name eq "tap"} {
         return [list tap {} [list [expr {-$tap_width / 2.0}] 0.0 [expr {$tap_width / 2.0}] 0.0]]
     }
@@ -424,8 +479,8 @@ proc unit_info {name} {
     set finger_w [expr {double($w) / $nf}]
     if {[string match *res* $model]} { return [res_cell $model $l] }
     if {[string match *cap* $model]} { return [cap_cell $model $w $l] }
-    set guard [expr {$name ne "m1" && ![string match *pfet* $model]}]
-    return [mos_cell $model $finger_w $l $unit_nf $guard]
+    set guard [expr {$name ni $tapped && ![string match *pfet* $model]}]
+    return [mos_cell $model $finger_w $l $unit_nf $guard [expr {$name in $gates_below}]]
 }
 
 proc resolve {nets side} {
@@ -439,12 +494,11 @@ proc device_nets {name side} {
     return [resolve [dict get $terminals [lindex [split $name :] 0]] $side]
 }
 
-# Interleaved input pair: dummy, A B B A ..., dummy, with substrate taps at
-# both ends.
-proc input_sequence {units} {
-    set seq {m1:x}
-    for {set i 0} {$i < $units} {incr i 2} { lappend seq m1:s m1:d m1:d m1:s }
-    lappend seq m1:x
+# Interleaved pair: dummy, A B B A ..., dummy
+proc centroid_sequence {name units} {
+    set seq [list $name:x]
+    for {set i 0} {$i < $units} {incr i 2} { lappend seq $name:s $name:d $name:d $name:s }
+    lappend seq $name:x
     return $seq
 }
 
@@ -459,8 +513,15 @@ proc tap {x y height {type psub}} {
 
 proc row_items {kind devices} {
     if {$kind eq "interleave"} {
-        if {$devices eq "m1"} { return [input_sequence [lindex [size_of m1] 4]] }
-        return $devices
+        set seq {}
+        foreach item $devices {
+            if {[string first : $item] < 0 && $item ne "tap" && ![string is double -strict $item]} {
+                lappend seq {*}[centroid_sequence $item [lindex [size_of $item] 4]]
+            } else {
+                lappend seq $item
+            }
+        }
+        return $seq
     }
     set left {}; set right {}
     foreach item $devices {
@@ -477,6 +538,13 @@ proc gap_after {name} {
     if {[string match *pfet* $model] || $model eq "tap"} { return 0.0 }
     if {[string match *cap* $model]} { return 1.6 }
     return $device_gap
+}
+
+# A substrate tap sits 0.6 um from the devices on either side.
+proc interleave_gap {left right} {
+    global tap_width
+    if {$left eq "tap" || $right eq "tap"} { return [expr {0.6 - $tap_width / 2.0}] }
+    return [gap_after $left]
 }
 
 proc width_of {info} {
@@ -500,7 +568,9 @@ load alron_tia_pair -silent
 snap internal
 cellname writeable alron_tia_pair true
 
+# Devices in a row with its own taps get no guard ring.
 set entries {}
+set tapped {}
 set tokens $plan
 while {[llength $tokens]} {
     set word [lindex $tokens 0]
@@ -508,7 +578,11 @@ while {[llength $tokens]} {
         lappend entries [list channel [lindex $tokens 1]]
         set tokens [lrange $tokens 2 end]
     } else {
-        lappend entries [list row [lindex $tokens 1] [lindex $tokens 2] [lindex $tokens 3]]
+        set devices [lindex $tokens 2]
+        lappend entries [list row [lindex $tokens 1] $devices [lindex $tokens 3]]
+        if {"tap" in $devices} {
+            foreach item $devices { lappend tapped [lindex [split $item :] 0] }
+        }
         set tokens [lrange $tokens 4 end]
     }
 }
@@ -531,7 +605,10 @@ for {set i 0} {$i < $count} {incr i} {
 
     # row height and strip tracks
     set sequence [row_items $kind $devices]
-    set flat [expr {$kind eq "mirror" ? [concat {*}$sequence] : $sequence}]
+    set flat {}
+    foreach item [expr {$kind eq "mirror" ? [concat {*}$sequence] : $sequence}] {
+        if {![string is double -strict $item]} { lappend flat $item }
+    }
     set height 0.0
     foreach item $flat {
         set height [expr {max($height, [height_of [unit_info [lindex [split $item :] 0]]])}]
@@ -544,11 +621,27 @@ for {set i 0} {$i < $count} {incr i} {
         }
     }
     set centre [expr {$y + $height / 2.0}]
+
+    # MOS of a resistor row sit along its top, next to the channel above
+    set band $height
+    set band_centre $centre
+    set models {}
+    foreach item $flat { lappend models [lindex [size_of [lindex [split $item :] 0]] 0] }
+    if {[lsearch $models *res*] >= 0} {
+        set band 0.0
+        foreach item $flat model $models {
+            if {[string match *fet* $model]} {
+                set band [expr {max($band, [height_of [unit_info [lindex [split $item :] 0]]])}]
+            }
+        }
+        set band_centre [expr {$y + $height - $band / 2.0}]
+    }
+
     lassign [slots $strip_nets 0 [expr {$kind eq "mirror"}]] strip_tracks span
-    set shift [expr {$centre - ($span - $track_pitch) / 2.0}]
+    set shift [expr {$band_centre - ($span - $track_pitch) / 2.0}]
     set tracks [dict create]
     dict for {net ty} $strip_tracks { dict set tracks $net [expr {$ty + $shift}] }
-    set rows($i) [list $kind $sequence $centre $height $tracks $above $below]
+    set rows($i) [list $kind $sequence $centre $height $tracks $above $below $band_centre $band]
     set y [expr {$y + $height}]
 }
 
@@ -557,23 +650,40 @@ for {set i 0} {$i < $count} {incr i} {
 # ----------------------------------------------------------------------------
 
 foreach i [lsort -integer [array names rows]] {
-    lassign $rows($i) kind sequence centre height tracks above below
+    lassign $rows($i) kind sequence centre height tracks above below band_centre band
     set up   [expr {$above >= 0 ? $channel($above) : {}}]
     set down [expr {$below >= 0 ? $channel($below) : {}}]
 
     if {$kind eq "interleave"} {
-        set total 0.0
+        # items and the gaps between them
+        set items {}
+        set gaps {}
+        set spacing ""
         foreach item $sequence {
-            set name [lindex [split $item :] 0]
-            set total [expr {$total + [width_of [unit_info $name]] + [gap_after $name]}]
+            if {[string is double -strict $item]} {
+                set spacing $item
+                continue
+            }
+            if {[llength $items]} {
+                set previous [lindex [split [lindex $items end] :] 0]
+                if {$spacing eq ""} {
+                    set spacing [interleave_gap $previous [lindex [split $item :] 0]]
+                }
+                lappend gaps $spacing
+            }
+            lappend items $item
+            set spacing ""
+        }
+        set total [tcl::mathop::+ 0.0 {*}$gaps]
+        foreach item $items {
+            set total [expr {$total + [width_of [unit_info [lindex [split $item :] 0]]]}]
         }
         set x [expr {-$total / 2.0}]
         set placements {}
-        foreach item $sequence {
+        foreach item $items gap [concat $gaps 0.0] {
             set info [unit_info [lindex [split $item :] 0]]
-            set w [width_of $info]
             lappend placements [list $item [expr {$x - [lindex [lindex $info 2] 0]}] $info]
-            set x [expr {$x + $w + [gap_after [lindex [split $item :] 0]]}]
+            set x [expr {$x + [width_of $info] + $gap}]
         }
     } else {
         lassign $sequence left right
@@ -609,6 +719,12 @@ foreach i [lsort -integer [array names rows]] {
     foreach placement $placements {
         lassign $placement item px info
         lassign [split $item :] name side
+        if {$name eq "tap" && $kind eq "interleave"} {
+            tap $px $band_centre [expr {$band - 1.2}]
+            via 1 $px [dict get $tracks vss]
+            pin vss $px [dict get $tracks vss]
+            continue
+        }
         if {$name eq "tap"} {
             set net [dict get $wells $side]
             tap $px $centre [expr {$height - 1.2}] nsub
@@ -623,25 +739,13 @@ foreach i [lsort -integer [array names rows]] {
         set suffix [incr serial($label)]
         set model [lindex [size_of $name] 0]
         lassign [lindex $info 2] ex1 ey1 ex2 ey2
-        set py [expr {$centre - ($ey1 + $ey2) / 2.0}]
+        set py [expr {([string match *fet* $model] ? $band_centre : $centre) - ($ey1 + $ey2) / 2.0}]
         if {[string match *res* $model]} {
             draw_res $info $px $py $nets $up $down ${label}_$suffix
         } elseif {[string match *cap* $model]} {
             draw_cap $info $px $py $nets $down ${label}_$suffix
         } else {
             draw_mos $info $px $py $nets $tracks $up $down ${label}_$suffix
-        }
-    }
-
-    # substrate taps at the ends of the input row
-    if {$kind eq "interleave" && [lindex $sequence 0] eq "m1:x"} {
-        foreach placement [list [lindex $placements 0] [lindex $placements end]] sign {-1 1} {
-            lassign $placement item px info
-            lassign [lindex $info 2] ex1 ey1 ex2 ey2
-            set tx [expr {$sign < 0 ? $px + $ex1 - 0.6 : $px + $ex2 + 0.6}]
-            tap $tx $centre [expr {$height - 1.2}]
-            via 1 $tx [dict get $tracks vss]
-            pin vss $tx [dict get $tracks vss]
         }
     }
 }
