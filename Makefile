@@ -8,7 +8,7 @@ CONFIG     := signoff/alron.toml
 PAIR_CONFIG := signoff/alron_tia_pair.toml
 BUILD      := build
 
-LEAVES     := alron_tia_pair alron_reflpf alron_postamp alron_outbuf alron_bias alron_rngdrv
+LEAVES     := alron_tia_pair alron_reflpf alron_postamp alron_outbuf alron_bias alron_rngdrv alron_dcint alron_dcact
 NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 STIMULI    := $(BUILD)/stim/prbs7.inc
 
@@ -158,16 +158,19 @@ offset-corners: netlist
 # ----------------------------------------------------------------------------
 RECORDS      := benches/records.toml
 RECORDS_DIR  := $(BUILD)/records
-RECORDS_STIM := $(BUILD)/stim/prbs7_258.inc
+RECORDS_STIM := $(BUILD)/stim/prbs7_635.inc
+RECORDS_JOBS ?= 3
+RECORDS_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: rangeswitch overload
+.PHONY: rangeswitch overload powerup
 
 $(RECORDS_STIM): scripts/prbs.py
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/prbs.py stim --bit-ns 2 --edge-ps 100 --lead-ns 20 --bits 258 > $@
+	$(PYTHON) scripts/prbs.py stim --bit-ns 2 --edge-ps 100 --lead-ns 20 --bits 635 > $@
 
 # signoff sim has no rows to judge here. A run that gives no figure makes the
-# table step fail, so its status is ignored.
+# table step fail, so its status is ignored. Each target keeps its own folder,
+# so they can run together under make -j.
 rangeswitch: all $(RECORDS_STIM)
 	@rm -rf $(RECORDS_DIR)/rangeswitch
 	@mkdir -p $(RECORDS_DIR)
@@ -180,8 +183,18 @@ rangeswitch: all $(RECORDS_STIM)
 overload: all
 	@rm -rf $(RECORDS_DIR)/overload
 	@mkdir -p $(RECORDS_DIR)
-	signoff sim $(RECORDS) overload_high overload_low --corner tt,ss_hot -j 3 \
+	signoff sim $(RECORDS) overload_high_closed overload_low_closed overload_high_open overload_low_open \
+	  --corner $(RECORDS_CORNERS) -j $(RECORDS_JOBS) \
 	  --out $(RECORDS_DIR)/overload >$(RECORDS_DIR)/overload.log 2>&1 || true
-	@$(PYTHON) scripts/records.py overload-table --date $$(date +%F) \
+	@$(PYTHON) scripts/records.py overload-table --date $$(date +%F) --corners $(RECORDS_CORNERS) \
 	  $(RECORDS_DIR)/overload >$(RECORDS_DIR)/overload.md; \
 	  status=$$?; cat $(RECORDS_DIR)/overload.md; exit $$status
+
+powerup: all
+	@rm -rf $(RECORDS_DIR)/powerup
+	@mkdir -p $(RECORDS_DIR)
+	signoff sim $(RECORDS) powerup --corner $(RECORDS_CORNERS) --at rh=0,1 -j $(RECORDS_JOBS) \
+	  --out $(RECORDS_DIR)/powerup >$(RECORDS_DIR)/powerup.log 2>&1 || true
+	@$(PYTHON) scripts/records.py powerup-table --date $$(date +%F) --corners $(RECORDS_CORNERS) \
+	  $(RECORDS_DIR)/powerup >$(RECORDS_DIR)/powerup.md; \
+	  status=$$?; cat $(RECORDS_DIR)/powerup.md; exit $$status

@@ -66,9 +66,9 @@ def simulate(folder, deck, outputs):
         raise BenchError(f"{deck}: {reason} (see {log})")
 
 
-def fit_script(folder, command, files):
+def fit_script(folder, command, files, options=()):
     """Run one command of model_fit.py on files of the run folder."""
-    arguments = [command]
+    arguments = [command, *options]
     for option, name in files:
         arguments += [option, str(folder / name)]
     if model_fit.main(arguments):
@@ -102,9 +102,12 @@ def main(argv=None):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'alron_fe.spice'}",
+        f".include {STIMULI}",
     ])
     shutil.copy(ROOT / "benches" / "fixture.inc", folder / "fixture.inc")
-    simulate(folder, "chain.sp", ["levels_chain.txt", "chain_high.txt", "chain_low.txt"])
+    simulate(folder, "chain.sp", ["levels_chain.txt", "chain_high.txt", "chain_low.txt",
+                                  "closed_high.txt", "closed_low.txt", "sweep_high.txt",
+                                  "sweep_low.txt", "chain_one_high.txt"])
 
     chain = model_fit.read_levels(folder / "levels_chain.txt")
     names = ("vs_high", "vd_high", "vs_low", "vd_low")
@@ -118,6 +121,10 @@ def main(argv=None):
     (folder / "levels.txt").write_text(levels)
     fit_script(folder, "fit", [("--chain-high", "chain_high.txt"), ("--chain-low", "chain_low.txt"),
                                ("--post", "post.txt"), ("--levels", "levels.txt"),
+                               ("--closed-high", "closed_high.txt"),
+                               ("--closed-low", "closed_low.txt"),
+                               ("--sweep-high", "sweep_high.txt"),
+                               ("--sweep-low", "sweep_low.txt"),
                                ("--card", "card.inc")])
 
     # model decks
@@ -129,11 +136,14 @@ def main(argv=None):
         f".include {STIMULI}",
     ])
     simulate(folder, "model.sp", ["model_zt_high.txt", "model_zt_low.txt", "model_high.txt",
-                                  "model_low.txt", "model_prbs_high.txt"])
-    fit_script(folder, "compare", [("--chain-high", "chain_high.txt"),
-                                   ("--chain-low", "chain_low.txt"),
+                                  "model_low.txt", "model_prbs_high.txt", "model_one_high.txt"])
+    fit_script(folder, "compare", [("--chain-high", "closed_high.txt"),
+                                   ("--chain-low", "closed_low.txt"),
                                    ("--model-high", "model_zt_high.txt"),
                                    ("--model-low", "model_zt_low.txt")])
+    pattern = "".join(str(bit) for bit in prbs.prbs7())
+    fit_script(folder, "one-level", [("--chain", "chain_one_high.txt"),
+                                     ("--model", "model_one_high.txt")], ["--bits", pattern])
 
     errors, opening, swing = eye(folder / "model_prbs_high.txt", prbs.prbs7())
     print(f"errors = {errors}")

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # records.py  range change and overload records of the chain
 # ----------------------------------------------------------------------------
-"""Measurements and tables of `make rangeswitch` and `make overload`.
+"""Measurements and tables of `make rangeswitch`, `make overload` and `make powerup`.
 
 Eyes are measured as scripts/prbs.py measures them, with bits decided at the
 midpoint of the settled one and zero levels.
@@ -36,6 +36,9 @@ MeasureError  = prbs.MeasureError
 PERIOD        = prbs.PERIOD
 RECOVERY      = 0.9
 EYE_OPEN_PCT  = 50.0
+SETTLE_MV     = 10.0
+CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+LOOPS         = ("closed", "open")
 NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OVERLOAD_DECK = os.path.join(ROOT, "benches", "records", "overload.inc")
 
@@ -271,13 +274,15 @@ def is_eye_open(result, reference_mv):
             and eye_mv >= EYE_OPEN_PCT / 100 * reference_mv)
 
 
-def step_deck(header, netlist, range_high, amp_ua, iavg_ua):
+def step_deck(header, netlist, range_high, loop_closed, amp_ua, iavg_ua):
+    """The parameters follow the include, so that lp replaces the fixture's."""
     return "\n".join([
-        f"* overload search step, {'high' if range_high else 'low'} range, {iavg_ua:.4f} uA",
+        f"* overload search step, {'high' if range_high else 'low'} range, "
+        f"loop {'closed' if loop_closed else 'open'}, {iavg_ua:.4f} uA",
         f".include {header}",
         f".include {netlist}",
-        f".param rh={int(range_high)} amp={amp_ua:.6g}u iavg={iavg_ua:.6g}u",
         f".include {OVERLOAD_DECK}",
+        f".param rh={int(range_high)} lp={int(loop_closed)} amp={amp_ua:.6g}u iavg={iavg_ua:.6g}u",
         ".end",
         "",
     ])
@@ -311,6 +316,7 @@ def run_search(args):
     if not (header and netlist and folder):
         raise MeasureError("search runs as a signoff command bench (SIGNOFF_HEADER, _NETLIST, _DIR)")
     range_high = args.range == "high"
+    loop_closed = args.loop == "closed"
     if args.low_ua < args.amp_ua / 2:
         raise MeasureError("--low-ua below half the signal would make the photocurrent negative")
 
@@ -320,7 +326,7 @@ def run_search(args):
         name = f"step{len(steps):02d}"
         deck = os.path.join(folder, name + ".sp")
         with open(deck, "w") as handle:
-            handle.write(step_deck(header, netlist, range_high, args.amp_ua, iavg_ua))
+            handle.write(step_deck(header, netlist, range_high, loop_closed, args.amp_ua, iavg_ua))
         with open(os.path.join(folder, name + ".log"), "w") as log:
             status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT).returncode
@@ -339,6 +345,7 @@ def run_search(args):
 
     largest, closed = bisect_largest(is_open, args.low_ua, args.high_ua, args.steps)
     print(f"range_high = {int(range_high)}")
+    print(f"loop_closed = {int(loop_closed)}")
     print(f"amp_ua = {args.amp_ua:g}")
     print(f"low_ua = {args.low_ua:g}")
     print(f"high_ua = {args.high_ua:g}")
@@ -352,6 +359,42 @@ def run_search(args):
         print(f"eye_mv = {best['eye_pct'] / 100 * abs(best['swing_mv']):.4f}")
         for key in ("eye_pct", "swing_mv", "outp_zero_v", "outp_one_v", "outn_zero_v", "outn_one_v"):
             print(f"{key} = {best[key]:.4f}")
+
+
+# ----------------------------------------------------------------------------
+# Power-up
+# ----------------------------------------------------------------------------
+
+def settling(times_ns, values, band, tail=0.1, settled_share=0.25):
+    """Final value, the time after which values stay within band of it, and
+    whether the last settled_share of the run lies within the band.
+
+    The final value is the mean of the last `tail` of the run.
+    """
+    span = times_ns[-1] - times_ns[0]
+    final = average(times_ns, values, times_ns[-1] - tail * span, times_ns[-1])
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if len(outside) == 0:
+        return final, float(times_ns[0]), True
+    index = outside[-1]
+    if index == len(values) - 1:
+        return final, None, False
+    # where the last excursion re-enters the band
+    level = final + band if values[index] > final else final - band
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    time = float(times_ns[index] + fraction * (times_ns[index + 1] - times_ns[index]))
+    return final, time, time <= times_ns[-1] - settled_share * span
+
+
+def measure_powerup(times_ns, vectors, band_mv=SETTLE_MV):
+    vdiff, iin = vectors
+    final, time, settled = settling(times_ns, vdiff, band_mv / 1000)
+    result = {"settled": int(settled), "final_mv": 1000 * final,
+              "largest_mv": 1000 * float(vdiff[np.argmax(np.abs(vdiff))]),
+              "iin_final_v": float(iin[-1]), "run_us": times_ns[-1] / 1000}
+    if settled:
+        result["t_settle_us"] = time / 1000
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -443,11 +486,13 @@ def rangeswitch_table(folder, date):
         wrap(f"Figures from `make rangeswitch` (`signoff sim benches/records.toml rangeswitch --corner "
         f"ss_cold --at rh=0,1`), {date}, at ss_cold (ss, 1.62 V, -40 C, res and cap high) with "
         f"{pair_source([folder])}. The photocurrent is 100 uA on average with a PRBS7 of 60 uA pp "
-        f"at 500 Mb/s (100 ps edges), and `range_hi` changes with a 100 ps edge through the "
-        f"fixture's 1 kOhm. Recovery runs from the pin's midpoint crossing to the first bit from "
-        f"which on the eye holds 90 % of its settled opening with no bit decided wrongly. The "
-        f"settled figures come from the second PRBS7 period, and a change with no eye there has "
-        f"no recovery. A negative swing means that the one bits settle below the zero bits."),
+        f"at 500 Mb/s (100 ps edges), the DC loop is closed, and each run starts from the "
+        f"operating point at that average, so the loop starts settled. `range_hi` changes with a "
+        f"100 ps edge through the fixture's 1 kOhm. Recovery runs from the pin's midpoint crossing "
+        f"to the first bit from which on the eye holds 90 % of its settled opening with no bit "
+        f"decided wrongly. The settled figures come from the fifth PRBS7 period, which starts "
+        f"about 950 ns after the edge, and a change with no eye there has no recovery. A negative "
+        f"swing means that the one bits settle below the zero bits."),
         "",
         wrap("The largest excursion of V(iin) is taken from its settled average after the edge, and "
              "the ripple is the largest one in the settled period. The last V(iin) column gives how "
@@ -463,55 +508,128 @@ def rangeswitch_table(folder, date):
     return out
 
 
-def overload_table(folder, date):
-    lines = []
-    for corner in ("tt", "ss_hot"):
-        for name in ("high", "low"):
-            path = os.path.join(folder, "spec", f"overload_{name}", corner, "command.log")
-            figures = read_figures(path)
-            require(figures, ["range_high", "amp_ua", "low_ua", "high_ua", "steps", "swing_lowest_mv"], path)
-            if int(figures["range_high"]) != (name == "high"):
-                raise MeasureError(f"{path}: range_high does not match overload_{name}")
-            if "iavg_max_ua" not in figures:
-                lines.append([corner, name, f"{figures['amp_ua']:g}", f"none down to {figures['low_ua']:g}",
-                              f"{figures['iavg_closed_ua']:.1f}", "", "", "",
-                              f"{figures['swing_lowest_mv']:.1f}", "", ""])
-                continue
-            require(figures, ["eye_pct", "eye_mv", "swing_mv", "outp_zero_v", "outp_one_v",
-                              "outn_zero_v", "outn_one_v"], path)
-            closed = figures.get("iavg_closed_ua")
-            lines.append([
-                corner, name, f"{figures['amp_ua']:g}",
-                f"{figures['iavg_max_ua']:.1f}" if closed is not None
-                else f"at least {figures['iavg_max_ua']:.1f}",
-                f"{closed:.1f}" if closed is not None else "",
-                f"{figures['eye_pct']:.1f}",
-                f"{figures['eye_mv']:.1f}",
-                f"{figures['swing_mv']:.1f}",
-                f"{figures['swing_lowest_mv']:.1f}",
-                pair_text(figures["outp_zero_v"], figures["outp_one_v"]),
-                pair_text(figures["outn_zero_v"], figures["outn_one_v"]),
-            ])
+def overload_row(corner, name, loop, figures):
+    base = [corner, name, loop, f"{figures['amp_ua']:g}"]
+    if "iavg_max_ua" not in figures:
+        return base + [f"none down to {figures['low_ua']:g}", f"{figures['iavg_closed_ua']:.1f}",
+                       "", "", "", f"{figures['swing_lowest_mv']:.1f}", "", ""]
+    closed = figures.get("iavg_closed_ua")
+    return base + [
+        f"{figures['iavg_max_ua']:.1f}" if closed is not None else f"at least {figures['iavg_max_ua']:.1f}",
+        f"{closed:.1f}" if closed is not None else "",
+        f"{figures['eye_pct']:.1f}",
+        f"{figures['eye_mv']:.1f}",
+        f"{figures['swing_mv']:.1f}",
+        f"{figures['swing_lowest_mv']:.1f}",
+        pair_text(figures["outp_zero_v"], figures["outp_one_v"]),
+        pair_text(figures["outn_zero_v"], figures["outn_one_v"]),
+    ]
 
+
+def worst_limits(found):
+    """Lowest largest average over the corners for each range and loop, with
+    its corner. A search with no open average counts as zero."""
+    worst = {}
+    for (corner, name, loop), figures in found.items():
+        value = figures.get("iavg_max_ua", 0.0)
+        key = (name, loop)
+        if key not in worst or value < worst[key][0]:
+            worst[key] = (value, corner, "iavg_closed_ua" not in figures)
+    return worst
+
+
+def overload_table(folder, date, corners=CORNERS):
+    found = {}
+    lines = []
+    for loop in LOOPS:
+        for corner in corners:
+            for name in ("high", "low"):
+                path = os.path.join(folder, "spec", f"overload_{name}_{loop}", corner, "command.log")
+                figures = read_figures(path)
+                require(figures, ["range_high", "loop_closed", "amp_ua", "low_ua", "high_ua", "steps",
+                                  "swing_lowest_mv"], path)
+                if int(figures["range_high"]) != (name == "high"):
+                    raise MeasureError(f"{path}: range_high does not match overload_{name}_{loop}")
+                if int(figures["loop_closed"]) != (loop == "closed"):
+                    raise MeasureError(f"{path}: loop_closed does not match overload_{name}_{loop}")
+                if "iavg_max_ua" in figures:
+                    require(figures, ["eye_pct", "eye_mv", "swing_mv", "outp_zero_v", "outp_one_v",
+                                      "outn_zero_v", "outn_one_v"], path)
+                else:
+                    require(figures, ["iavg_closed_ua"], path)
+                found[(corner, name, loop)] = figures
+                lines.append(overload_row(corner, name, loop, figures))
+
+    summary = []
+    worst = worst_limits(found)
+    for loop in LOOPS:
+        for name in ("high", "low"):
+            value, corner, above = worst[(name, loop)]
+            summary.append([name, loop, f"at least {value:.1f}" if above else f"{value:.1f}", corner])
+
+    corner_text = ", ".join(corners)
     out = [
         "# Average-light limit",
         "",
-        wrap(f"Figures from `make overload` (`signoff sim benches/records.toml overload_high "
-             f"overload_low --corner tt,ss_hot`), {date}, with {pair_source([folder])}. A PRBS7 at "
-             f"500 Mb/s (100 ps edges) rides on the average photocurrent. The eye is open when it "
-             f"holds at least 50 % of its own swing and of the swing at the lowest average, with no "
-             f"bit decided wrongly at the midpoint of the settled levels. The second condition is "
-             f"needed because the swing shrinks as the chain saturates, while the eye keeps its share "
-             f"of it. The lowest average of each search is half the signal, where the zero bits carry "
-             f"no light. The largest open average is found by bisection with a fixed count of steps, "
-             f"and the least average found closed is given beside it."),
+        wrap(f"Figures from `make overload` (`signoff sim benches/records.toml overload_high_closed "
+             f"overload_low_closed overload_high_open overload_low_open --corner {corner_text}`), "
+             f"{date}, with {pair_source([folder])}. A PRBS7 at 500 Mb/s (100 ps edges) rides on the "
+             f"average photocurrent, and each run starts from the operating point at that average. "
+             f"The eye is open when it holds at least 50 % of its own swing and of the swing at the "
+             f"lowest average, with no bit decided wrongly at the midpoint of the settled levels. The "
+             f"second condition is needed because the swing shrinks as the chain saturates, while "
+             f"the eye keeps its share of it. The lowest average of each search is half the signal, "
+             f"where the zero bits carry no light. The largest open average is found by bisection "
+             f"with a fixed count of steps, and the least average found closed is given beside it."),
         "",
-        "The limits of each range are listed below (outputs at the largest open average).",
+        "The limit of each range and loop state at the worst corner is listed below.",
         "",
     ]
-    out += markdown_table(["Corner", "Range", "Signal (uA pp)", "Largest average (uA)",
+    out += markdown_table(["Range", "DC loop", "Largest average (uA)", "Corner"], summary)
+    out += [
+        "",
+        "The searches are listed below (outputs at the largest open average).",
+        "",
+    ]
+    out += markdown_table(["Corner", "Range", "DC loop", "Signal (uA pp)", "Largest average (uA)",
                            "Closed at (uA)", "Eye (%)", "Eye (mV)", "Swing (mV)", "Swing, lowest (mV)",
                            "outp zero / one (V)", "outn zero / one (V)"], lines)
+    return out
+
+
+def powerup_table(folder, date, corners=CORNERS):
+    lines = []
+    for corner in corners:
+        for range_high in (1, 0):
+            path = os.path.join(folder, "spec", "powerup", f"{corner}_rh_{range_high:.1f}", "post.log")
+            figures = read_figures(path)
+            require(figures, ["settled", "final_mv", "largest_mv", "iin_final_v", "run_us"], path)
+            if figures["settled"] and "t_settle_us" not in figures:
+                raise MeasureError(f"{path}: settled with no t_settle_us")
+            lines.append([
+                corner, "high" if range_high else "low",
+                f"{figures['t_settle_us']:.1f}" if figures["settled"]
+                else f"not within {figures['run_us']:.0f}",
+                f"{figures['final_mv']:+.1f}",
+                f"{figures['largest_mv']:+.1f}",
+                f"{figures['iin_final_v']:.3f}",
+            ])
+
+    out = [
+        "# Power-up under light",
+        "",
+        wrap(f"Figures from `make powerup` (`signoff sim benches/records.toml powerup --corner "
+             f"{', '.join(corners)} --at rh=0,1`), {date}, with {pair_source([folder])}. The supply "
+             f"and both pins ramp from 0 V in 1 us with 100 uA of DC photocurrent and the DC loop "
+             f"closed. The settling time runs from the start of the ramp until `outp - outn` stays "
+             f"within {SETTLE_MV:g} mV of its final value, the mean of the last tenth of the run, and "
+             f"a run counts as settled when it does so for its last quarter."),
+        "",
+        "The runs are listed below.",
+        "",
+    ]
+    out += markdown_table(["Corner", "Range", "Settling (us)", "Final outp - outn (mV)",
+                           "Largest outp - outn (mV)", "Final V(iin) (V)"], lines)
     return out
 
 
@@ -536,14 +654,21 @@ def parse_args(argv):
 
     search = commands.add_parser("search", help="largest average photocurrent with an open eye")
     search.add_argument("--range", choices=["high", "low"], required=True)
+    search.add_argument("--loop", choices=LOOPS, required=True)
     search.add_argument("--amp-ua", type=float, required=True)
     search.add_argument("--low-ua", type=float, required=True)
     search.add_argument("--high-ua", type=float, required=True)
     search.add_argument("--steps", type=int, required=True)
 
-    for name in ("rangeswitch-table", "overload-table"):
+    powerup = commands.add_parser("powerup", help="settling of outp - outn after a supply ramp")
+    powerup.add_argument("file", help="wrdata of vdiff and iin")
+
+    for name in ("rangeswitch-table", "overload-table", "powerup-table"):
         table = commands.add_parser(name, help="markdown table of a signoff sim --out folder")
         table.add_argument("--date", default=datetime.date.today().isoformat())
+        if name != "rangeswitch-table":
+            table.add_argument("--corners", default=",".join(CORNERS),
+                               help="comma-separated corners that the runs cover")
         table.add_argument("folder")
     return parser.parse_args(argv)
 
@@ -557,10 +682,18 @@ def main(argv=None):
             print_figures(measure_switch(times_ns, vectors, args.bit_ns, args.lead_ns, args.bits))
         elif args.command == "search":
             run_search(args)
+        elif args.command == "powerup":
+            folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+            times_ns, vectors = read_vectors(os.path.join(folder, args.file), 2)
+            print_figures(measure_powerup(times_ns, vectors))
         elif args.command == "rangeswitch-table":
             print("\n".join(rangeswitch_table(args.folder, args.date)))
         else:
-            print("\n".join(overload_table(args.folder, args.date)))
+            corners = [corner for corner in args.corners.split(",") if corner]
+            if not corners:
+                raise MeasureError("--corners names no corner")
+            table = overload_table if args.command == "overload-table" else powerup_table
+            print("\n".join(table(args.folder, args.date, corners)))
     except MeasureError as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 1

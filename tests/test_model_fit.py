@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import shutil
 import sys
 from pathlib import Path
 
@@ -144,33 +145,52 @@ def block_files(folder):
     (folder / "levels.txt").write_text(
         "vin = 0.83\nvp_high = 0.704\nvn_high = 0.703\nvp_low = 0.705\nvn_low = 0.702\n"
         "load_f = 1.5e-13\nrout = 156\n")
+    for name, corner, gain, current, compressed in (
+            ("high", 30e3, 2700, SWEEP, COMPRESSION),
+            ("low", 12e3, 637, np.arange(0, 1.0001e-3, 10e-6), {"usat": 0.193, "fold": 0.31, "knee": 0.0155})):
+        response = closed_loop(LOW_FREQUENCY, corner)
+        np.savetxt(folder / f"closed_{name}.txt",
+                   np.column_stack([LOW_FREQUENCY, response.real, response.imag] * 2), fmt="%.10e")
+        np.savetxt(folder / f"sweep_{name}.txt",
+                   np.column_stack([current, model_fit.compression(gain * current, **compressed)]))
+
+
+def fit_files(folder):
+    return ["fit"] + [item for name in ("chain_high", "chain_low", "post", "levels", "closed_high",
+                                        "closed_low", "sweep_high", "sweep_low")
+                      for item in (f"--{name.replace('_', '-')}", str(folder / f"{name}.txt"))] + \
+        ["--card", str(folder / "card.inc")]
 
 
 def test_fit_writes_the_card(tmp_path, capsys):
     block_files(tmp_path)
-    status = model_fit.main(["fit", "--chain-high", str(tmp_path / "chain_high.txt"),
-                             "--chain-low", str(tmp_path / "chain_low.txt"),
-                             "--post", str(tmp_path / "post.txt"),
-                             "--levels", str(tmp_path / "levels.txt"),
-                             "--card", str(tmp_path / "card.inc")])
+    status = model_fit.main(fit_files(tmp_path))
     assert status == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert abs(float(printed["q_high"]) - 0.8) < 0.016
     assert abs(float(printed["fn_low_mhz"]) - 1000) < 20
+    assert abs(float(printed["fc_high_khz"]) - 30) < 0.3
+    assert abs(float(printed["fc_low_khz"]) - 12) < 0.12
+    assert abs(float(printed["fold_low"]) - 0.31) < 0.006
+    assert abs(float(printed["usat_high_mv"]) - 224) < 4
     card = (tmp_path / "card.inc").read_text()
     assert card.startswith(".model alron_fe_fit alron_fe")
     assert "+ share_p  = 0.55" in card and "+ vn_lo    = 0.702" in card
+    assert "+ fc_hi    = 3" in card and "+ fold_hi  = 0.06" in card
 
 
-def test_fit_without_post_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["post.txt", "closed_low.txt", "sweep_high.txt"])
+def test_fit_without_a_file_fails(tmp_path, missing):
     block_files(tmp_path)
-    (tmp_path / "post.txt").unlink()
-    status = model_fit.main(["fit", "--chain-high", str(tmp_path / "chain_high.txt"),
-                             "--chain-low", str(tmp_path / "chain_low.txt"),
-                             "--post", str(tmp_path / "post.txt"),
-                             "--levels", str(tmp_path / "levels.txt"),
-                             "--card", str(tmp_path / "card.inc")])
-    assert status == 1
+    (tmp_path / missing).unlink()
+    assert model_fit.main(fit_files(tmp_path)) == 1
+
+
+def test_fit_with_the_loop_open_fails(tmp_path, capsys):
+    block_files(tmp_path)
+    shutil.copy(tmp_path / "chain_high.txt", tmp_path / "closed_high.txt")
+    assert model_fit.main(fit_files(tmp_path)) == 1
+    assert "closed_high.txt" in capsys.readouterr().err
 
 
 def test_compare_prints_the_worst_range(tmp_path, capsys):
@@ -197,4 +217,160 @@ def test_compare_on_other_frequencies_fails(tmp_path):
                              "--chain-low", str(tmp_path / "chain_low.txt"),
                              "--model-high", str(tmp_path / "model_high.txt"),
                              "--model-low", str(tmp_path / "chain_low.txt")])
+    assert status == 1
+
+
+# ----------------------------------------------------------------------------
+# DC loop corner
+# ----------------------------------------------------------------------------
+
+LOW_FREQUENCY = np.logspace(2, 10, 321)
+
+
+def closed_loop(frequency, corner):
+    s = 2j * np.pi * frequency
+    high_pass = (s / (2 * np.pi * corner)) / (1 + s / (2 * np.pi * corner))
+    return high_pass * 2700 / (1 + s / (2 * np.pi * 500e6))
+
+
+@pytest.mark.parametrize("corner", [8e3, 60e3])
+def test_low_corner_of_a_high_pass(corner):
+    response = closed_loop(LOW_FREQUENCY, corner)
+    found = model_fit.low_corner(LOW_FREQUENCY, 20 * np.log10(np.abs(response)))
+    assert close(found, corner, 0.01)
+
+
+def test_low_corner_is_not_the_upper_edge():
+    response = closed_loop(LOW_FREQUENCY, 20e3)
+    found = model_fit.low_corner(LOW_FREQUENCY, 20 * np.log10(np.abs(response)))
+    upper = model_fit.bandwidth(LOW_FREQUENCY, 20 * np.log10(np.abs(response)))
+    assert close(found, 20e3, 0.01) and close(upper, 500e6, 0.01)
+
+
+def test_open_loop_has_no_low_corner():
+    response = 2700 / (1 + 2j * np.pi * LOW_FREQUENCY / 500e6)
+    with pytest.raises(model_fit.FitError, match="low end"):
+        model_fit.low_corner(LOW_FREQUENCY, 20 * np.log10(np.abs(response)))
+
+
+# ----------------------------------------------------------------------------
+# Output compression
+# ----------------------------------------------------------------------------
+
+SWEEP = np.arange(0, 300.1e-6, 5e-6)
+COMPRESSION = {"usat": 0.224, "fold": 0.066, "knee": 0.025}
+
+
+def test_compression_is_linear_below_and_folds_above():
+    u = np.array([0.0, 0.01, 1.0, 1.1])
+    y = model_fit.compression(u, **COMPRESSION)
+    assert y[0] == 0
+    assert y[1] == pytest.approx(0.01, rel=0.01)
+    # beyond the corner the output follows the line of slope -fold
+    assert y[3] - y[2] == pytest.approx(-0.066 * 0.1, rel=0.02)
+    assert 0.19 < model_fit.compression(np.linspace(0, 0.8, 801), **COMPRESSION).max() < 0.23
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_compression_fit_recovers_its_parameters(sign):
+    output = 0.001 + sign * model_fit.compression(2700 * SWEEP, **COMPRESSION)
+    fitted = model_fit.fit_compression(SWEEP, output)
+    assert close(fitted["gain"], 2700, 0.01)
+    for name, value in COMPRESSION.items():
+        assert close(fitted[name], value), (name, fitted[name], value)
+    assert fitted["error"] < 1e-5
+    assert 110e-6 <= fitted["peak_at"] <= 120e-6
+
+
+def test_compression_fit_tells_the_ranges_apart():
+    low = {"usat": 0.193, "fold": 0.31, "knee": 0.0155}
+    current = np.arange(0, 1.0001e-3, 10e-6)
+    fitted = model_fit.fit_compression(current, model_fit.compression(637 * current, **low))
+    assert close(fitted["gain"], 637, 0.01) and close(fitted["fold"], 0.31)
+    assert close(fitted["usat"], 0.193) and close(fitted["knee"], 0.0155)
+
+
+def test_sweep_with_no_peak_fails():
+    with pytest.raises(model_fit.FitError, match="peak"):
+        model_fit.fit_compression(*model_fit.read_sweep(CASES / "sweep_no_peak.txt"))
+
+
+@pytest.mark.parametrize("case", ["sweep_nan.txt", "sweep_three_columns.txt"])
+def test_garbled_sweep_fails(case):
+    with pytest.raises(model_fit.FitError):
+        model_fit.read_sweep(CASES / case)
+
+
+def test_sweep_must_start_at_zero(tmp_path):
+    path = tmp_path / "sweep.txt"
+    np.savetxt(path, np.column_stack([SWEEP + 1e-6, 2700 * SWEEP]))
+    with pytest.raises(model_fit.FitError, match="from zero"):
+        model_fit.read_sweep(path)
+
+
+# ----------------------------------------------------------------------------
+# One level
+# ----------------------------------------------------------------------------
+
+BITS = [0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1]
+
+
+def bit_wave(bits, one, zero, wander=0.0):
+    """Levels held for 2 ns bits after a 20 ns lead, with a slow upward drift."""
+    times = np.arange(0, 20 + 2 * len(bits) + 2, 0.01)
+    index = np.clip(((times - 20) // 2).astype(int), 0, len(bits) - 1)
+    level = np.where(np.asarray(bits)[index] == 1, one, zero)
+    return times, np.where(times < 20, zero, level) + wander * times
+
+
+def test_settled_swing_reads_the_longest_runs():
+    times, values = bit_wave(BITS, 0.200, 0.010)
+    assert model_fit.settled_swing(times, values, BITS, 2.0, 20.0) == pytest.approx(0.190, abs=1e-6)
+    # the longest zero run ends at bit 9, the longest one run at bit 4: 10 ns apart
+    times, values = bit_wave(BITS, 0.200, 0.010, wander=1e-3)
+    assert model_fit.settled_swing(times, values, BITS, 2.0, 20.0) == pytest.approx(0.190 - 0.010, abs=1e-4)
+
+
+def test_settled_swing_needs_the_whole_pattern():
+    times, values = bit_wave(BITS, 0.2, 0.0)
+    keep = times < 40
+    with pytest.raises(model_fit.FitError, match="covers"):
+        model_fit.settled_swing(times[keep], values[keep], BITS, 2.0, 20.0)
+
+
+@pytest.mark.parametrize("model, transistors, expected", [
+    (0.240, 0.200, 20.0), (0.160, 0.200, 20.0), (0.200, 0.160, 25.0), (0.100, 0.200, 50.0),
+])
+def test_level_error_has_no_sign(model, transistors, expected):
+    assert model_fit.level_error_pct(model, transistors) == pytest.approx(expected)
+
+
+def test_one_level_command(tmp_path, capsys):
+    pattern = "".join(map(str, BITS))
+    for name, one in (("chain", 0.200), ("model", 0.230)):
+        times, values = bit_wave(BITS, one, 0.001)
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack([times * 1e-9, values]))
+    status = model_fit.main(["one-level", "--bits", pattern, "--chain", str(tmp_path / "chain.txt"),
+                             "--model", str(tmp_path / "model.txt")])
+    assert status == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["one_level_chain_mv"]) == pytest.approx(199.0, abs=0.01)
+    assert float(printed["one_level_model_mv"]) == pytest.approx(229.0, abs=0.01)
+    assert float(printed["one_level_err_pct"]) == pytest.approx(100 * 30 / 199, abs=0.01)
+
+
+@pytest.mark.parametrize("bits", ["", "0120"])
+def test_one_level_needs_a_pattern(tmp_path, bits):
+    times, values = bit_wave(BITS, 0.2, 0.0)
+    np.savetxt(tmp_path / "wave.txt", np.column_stack([times * 1e-9, values]))
+    status = model_fit.main(["one-level", "--bits", bits, "--chain", str(tmp_path / "wave.txt"),
+                             "--model", str(tmp_path / "wave.txt")])
+    assert status == 1
+
+
+def test_one_level_of_a_missing_wave_fails(tmp_path):
+    times, values = bit_wave(BITS, 0.2, 0.0)
+    np.savetxt(tmp_path / "wave.txt", np.column_stack([times * 1e-9, values]))
+    status = model_fit.main(["one-level", "--bits", "".join(map(str, BITS)),
+                             "--chain", str(tmp_path / "wave.txt"), "--model", str(tmp_path / "absent.txt")])
     assert status == 1

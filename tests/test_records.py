@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_records.py  tests of the range change and overload records
+# test_records.py  tests of the range change, overload and power-up records
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -223,8 +223,58 @@ def test_step_of_wrong_polarity_is_closed(tmp_path):
 
 
 def test_search_outside_signoff_fails():
-    result = run("search", "--range", "high", "--amp-ua", 20, "--low-ua", 10, "--high-ua", 90, "--steps", 6)
+    result = run("search", "--range", "high", "--loop", "open", "--amp-ua", 20, "--low-ua", 10,
+                 "--high-ua", 90, "--steps", 6)
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("closed", [True, False])
+def test_step_deck_sets_the_loop_after_the_fixture(closed):
+    deck = records.step_deck("header.inc", "cells.spice", True, closed, 20, 512.5)
+    lines = deck.splitlines()
+    include = lines.index(f".include {records.OVERLOAD_DECK}")
+    parameters = next(index for index, line in enumerate(lines) if line.startswith(".param"))
+    assert parameters > include
+    assert f"lp={int(closed)} " in lines[parameters] and "iavg=512.5u" in lines[parameters]
+
+
+# ----------------------------------------------------------------------------
+# Power-up
+# ----------------------------------------------------------------------------
+
+RAMP = np.linspace(0, 400e3, 8001)
+
+
+def decay(start_mv, tau_us, final_mv):
+    return (final_mv + start_mv * np.exp(-RAMP / (1000 * tau_us))) / 1000
+
+
+# 200 mV decaying with 30 us stays within 10 mV from 30 ln 20 = 89.9 us on;
+# from -50 mV with 40 us, from 40 ln 5 = 64.4 us on.
+@pytest.mark.parametrize("start_mv, tau_us, expected_us", [(200.0, 30.0, 89.87), (-50.0, 40.0, 64.38)])
+def test_powerup_settling_either_side(start_mv, tau_us, expected_us):
+    result = records.measure_powerup(RAMP, [decay(start_mv, tau_us, 1.5), np.full_like(RAMP, 0.83)])
+    assert result["settled"] == 1
+    assert result["t_settle_us"] == pytest.approx(expected_us, abs=0.1)
+    assert result["final_mv"] == pytest.approx(1.5, abs=0.05)
+    assert result["largest_mv"] == pytest.approx(start_mv + 1.5, abs=0.01)
+
+
+# With 200 us the run ends 27 mV above its final value, and the mean of its
+# last tenth, about 29 mV, is reached only after 300 us.
+def test_powerup_still_moving_is_not_settled():
+    result = records.measure_powerup(RAMP, [decay(200.0, 200.0, 0.0), np.full_like(RAMP, 0.83)])
+    assert result["settled"] == 0 and "t_settle_us" not in result
+
+
+def test_powerup_command_and_bad_input(tmp_path):
+    write_wrdata(tmp_path / "powerup.txt", RAMP, [decay(200.0, 30.0, 1.5), np.full_like(RAMP, 0.83)])
+    result = run("powerup", "powerup.txt", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["t_settle_us"]) == pytest.approx(89.87, abs=0.1)
+    assert run("powerup", "powerup_garbled.txt", signoff_dir=CASES).returncode != 0
+    assert run("powerup", "absent.txt", signoff_dir=tmp_path).returncode != 0
 
 
 # ----------------------------------------------------------------------------
@@ -235,15 +285,17 @@ def table_folder(tmp_path, kind, runs):
     for source, target in runs:
         folder = tmp_path / "spec" / target
         folder.mkdir(parents=True)
-        shutil.copy(CASES / source, folder / ("post.log" if kind == "rangeswitch" else "command.log"))
+        shutil.copy(CASES / source, folder / ("command.log" if kind == "overload" else "post.log"))
         shutil.copy(CASES / "cells.spice", folder / "cells.spice")
     return tmp_path
 
 
 RANGESWITCH = [("switch_to_low.log", "rangeswitch/ss_cold_rh_1.0"),
                ("switch_to_high.log", "rangeswitch/ss_cold_rh_0.0")]
-OVERLOAD = [(f"overload_{name}.log", f"overload_{name}/{corner}")
-            for name in ("high", "low") for corner in ("tt", "ss_hot")]
+OVERLOAD = [(f"overload_{name}_{loop}.log", f"overload_{name}_{loop}/{corner}")
+            for loop in ("closed", "open") for name in ("high", "low") for corner in ("tt", "ss_hot")]
+POWERUP = [(f"powerup_{name}.log", f"powerup/{corner}_rh_{level}")
+           for name, level in (("high", "1.0"), ("low", "0.0")) for corner in ("tt", "ss_hot")]
 
 
 def test_rangeswitch_table(tmp_path):
@@ -271,14 +323,55 @@ def test_rangeswitch_table_missing_figure(tmp_path):
 
 
 def test_overload_table(tmp_path):
-    result = run("overload-table", "--date", "2000-01-01", table_folder(tmp_path, "overload", OVERLOAD))
+    result = run("overload-table", "--date", "2000-01-01", "--corners", "tt,ss_hot",
+                 table_folder(tmp_path, "overload", OVERLOAD))
     assert result.returncode == 0, result.stderr
     rows = [line for line in result.stdout.splitlines() if line.startswith("| tt") or line.startswith("| ss_hot")]
-    assert len(rows) == 4
-    assert "| 36.2 | 37.5 | 61.2 | 13.1 | 21.4 | 53.0 |" in rows[0]
-    assert "| 60 | 151.2 | 156.2 |" in rows[1]
-    assert "| 1.210 / 1.230 | 1.100 / 1.100 |" in rows[3]
+    assert len(rows) == 8
+    assert rows[0].startswith("| tt | high | closed | 20 | 1324.8 | 1336.4 | 92.5 |")
+    assert rows[1].startswith("| tt | low | closed | 60 | at least 4000.0 |  | 97.5 |")
+    assert "| open | 20 | 36.2 | 37.5 | 61.2 | 13.1 | 21.4 | 53.0 |" in rows[4]
+    assert "| 60 | 151.2 | 156.2 |" in rows[5]
+    assert "| 1.210 / 1.230 | 1.100 / 1.100 |" in rows[7]
+    assert "| high | closed | 1324.8 | tt |" in result.stdout
+    assert "| low | closed | at least 4000.0 | tt |" in result.stdout
+    assert "| low | open | 151.2 | tt |" in result.stdout
+
+
+@pytest.mark.parametrize("first, second, corner", [(900.0, 1100.0, "tt"), (1100.0, 900.0, "ss_hot")])
+def test_worst_corner_in_both_orders(first, second, corner):
+    found = {("tt", "high", "closed"): {"iavg_max_ua": first, "iavg_closed_ua": first + 10},
+             ("ss_hot", "high", "closed"): {"iavg_max_ua": second, "iavg_closed_ua": second + 10},
+             ("ff_cold", "low", "open"): {"iavg_closed_ua": 30.0}}
+    worst = records.worst_limits(found)
+    assert worst[("high", "closed")] == (900.0, corner, False)
+    assert worst[("low", "open")] == (0.0, "ff_cold", False)
 
 
 def test_overload_table_missing_run(tmp_path):
-    assert run("overload-table", table_folder(tmp_path, "overload", OVERLOAD[:3])).returncode != 0
+    runs = [item for item in OVERLOAD if item[1] != "overload_low_open/ss_hot"]
+    assert run("overload-table", "--corners", "tt,ss_hot", table_folder(tmp_path, "overload", runs)).returncode != 0
+
+
+def test_overload_table_loop_mismatch(tmp_path):
+    runs = [("overload_high_open.log" if target == "overload_high_closed/tt" else source, target)
+            for source, target in OVERLOAD]
+    result = run("overload-table", "--corners", "tt,ss_hot", table_folder(tmp_path, "overload", runs))
+    assert result.returncode != 0 and "loop_closed" in result.stderr
+
+
+def test_powerup_table(tmp_path):
+    result = run("powerup-table", "--date", "2000-01-01", "--corners", "tt,ss_hot",
+                 table_folder(tmp_path, "powerup", POWERUP))
+    assert result.returncode == 0, result.stderr
+    rows = [line for line in result.stdout.splitlines() if line.startswith("| tt") or line.startswith("| ss_hot")]
+    assert rows[0] == "| tt | high | 87.3 | +0.8 | +212.7 | 0.826 |"
+    assert rows[1] == "| tt | low | not within 400 | +15.2 | -48.3 | 0.831 |"
+    assert len(rows) == 4
+
+
+def test_powerup_table_missing_figure(tmp_path):
+    runs = [("powerup_garbled.log" if target == "powerup/ss_hot_rh_0.0" else source, target)
+            for source, target in POWERUP]
+    result = run("powerup-table", "--corners", "tt,ss_hot", table_folder(tmp_path, "powerup", runs))
+    assert result.returncode != 0 and "no figure" in result.stderr

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* model.sp  Verilog-A model, Zt of both ranges and PRBS7 eye
+* model.sp  Verilog-A model, Zt of both ranges, PRBS7 eye and one level
 * ----------------------------------------------------------------------------
 .include model.inc
 .include card.inc
@@ -10,31 +10,43 @@ iph   pdk pd dc 0 ac 1
 bph   pdk pd i = {amp} * v(stim)
 rstim stim 0 1meg
 
-nfe   iin range_hi outp outn vdd 0 alron_fe_fit
+nfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe_fit
 
 .control
 pre_osdi alron_fe.osdi
 set num_threads=1
 
-* high range
+* high range, loop closed
 op
-ac dec 40 1e6 1e10
+ac dec 40 100 1e10
 let zt = v(outp) - v(outn)
-let zt_db = db(zt)
 wrdata model_zt_high.txt zt
+ac dec 40 1e6 1e10
+let zt_db = db(v(outp) - v(outn))
 wrdata model_high.txt zt_db
 tran 5p 282n
 let vdiff = v(outp) - v(outn)
 wrdata model_prbs_high.txt vdiff
 
-* low range
+* high range, loop open, 200 uA pp PRBS7
+alterparam lp=0
+alterparam amp=200u
+reset
+tran 10p 282n
+let vdiff = v(outp) - v(outn)
+wrdata model_one_high.txt vdiff
+
+* low range, loop closed
+alterparam lp=1
+alterparam amp=20u
 alterparam rh=0
 reset
 op
-ac dec 40 1e6 1e10
+ac dec 40 100 1e10
 let zt = v(outp) - v(outn)
-let zt_db = db(zt)
 wrdata model_zt_low.txt zt
+ac dec 40 1e6 1e10
+let zt_db = db(v(outp) - v(outn))
 wrdata model_low.txt zt_db
 .endc
 .end

@@ -1,16 +1,18 @@
 * ----------------------------------------------------------------------------
 * overload.inc  one step of the average-light search
 * ----------------------------------------------------------------------------
-* The step deck written by scripts/records.py sets rh, amp and iavg and
-* includes the corner's models and cells ahead of this file.
+* The step deck written by scripts/records.py includes the corner's models and
+* cells ahead of this file, and sets rh, amp, iavg and lp after it.
 .include ../../spice/alron_fe.spice
 .include ../fixture.inc
 .include ../../build/stim/prbs7.inc
 
-* photocurrent, PRBS7 of amp pp about the average iavg
-bph   pdk pd i = {iavg} + {amp} * (v(stim) - 0.5)
+* PRBS7 of amp pp about the average iavg. The pattern fades in over the first
+* nanosecond, so the operating point holds the average and a closed loop
+* starts settled.
+bph   pdk pd i = {iavg} + {amp} * (v(stim) - 0.5) * min(time / 1n, 1)
 rstim stim 0 1meg
-xfe   iin range_hi outp outn vdd 0 alron_fe
+xfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe
 
 .control
 set num_threads=1

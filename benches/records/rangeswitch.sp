@@ -1,15 +1,16 @@
 * ----------------------------------------------------------------------------
-* rangeswitch.sp  range change under 100 uA of light with PRBS7
+* rangeswitch.sp  range change under 100 uA of light with PRBS7, loop closed
 * ----------------------------------------------------------------------------
 .include ../../spice/alron_fe.spice
 .include ../fixture.inc
-.include ../../build/stim/prbs7_258.inc
+.include ../../build/stim/prbs7_635.inc
 .param rh=1 iavg=100u amp=60u
 
-* photocurrent, PRBS7 of amp pp about the average iavg
-bph   pdk pd i = {iavg} + {amp} * (v(stim) - 0.5)
+* PRBS7 of amp pp about the average iavg, faded in over the first nanosecond
+* so that the operating point holds the average and the loop starts settled
+bph   pdk pd i = {iavg} + {amp} * (v(stim) - 0.5) * min(time / 1n, 1)
 rstim stim 0 1meg
-xfe   iin range_hi outp outn vdd 0 alron_fe
+xfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe
 
 .control
 set num_threads=1
@@ -22,8 +23,9 @@ let vstart = @vrng[dc]
 let vend   = vtop - vstart
 alter @vrng[pulse] = [ $&vstart $&vend 80n 100p 100p 1 2 ]
 
-* two PRBS7 periods, the second one settled
-tran 5p 534n
+* five PRBS7 periods and three bits of search: more than 1 us after the edge,
+* then one settled period
+tran 10p 1296n
 let vdiff = v(outp) - v(outn)
 wrdata rangeswitch.txt vdiff v(outp) v(outn) v(iin) v(range_hi)
 .endc
