@@ -10,7 +10,7 @@ xbias  vdd 0 nb pb alron_bias
 xrng   range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
 xpair  iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
 xback  out_s out_d nb outp outn vdd 0 alron_fe_back
-xloop  outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
+xloop  iin in_d outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
 cw_nb     nb    0 50f
 cw_pb     pb    0 20f
 cw_hi     hi    0 25f

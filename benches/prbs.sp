@@ -15,7 +15,7 @@ xfe   iin range_hi dc_loop_on outp outn vdd 0 alron_fe
 save v(outp) v(outn)
 
 * high range
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_high.txt vdiff
 
@@ -23,7 +23,7 @@ wrdata prbs_high.txt vdiff
 alterparam rh=0
 alterparam amp=60u
 reset
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_low.txt vdiff
 .endc

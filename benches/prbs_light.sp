@@ -19,12 +19,12 @@ save v(outp) v(outn)
 * high range, dark and 250 uA
 alterparam iavg=10u
 reset
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_high.txt vdiff
 alterparam iavg=250u
 reset
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_high_lit.txt vdiff
 
@@ -33,12 +33,12 @@ alterparam rh=0
 alterparam amp=60u
 alterparam iavg=30u
 reset
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_low.txt vdiff
 alterparam iavg=1m
 reset
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_low_lit.txt vdiff
 .endc

@@ -18,7 +18,7 @@ alterparam lp=0
 reset
 
 * high range
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_high.txt vdiff
 
@@ -26,7 +26,7 @@ wrdata prbs_high.txt vdiff
 alterparam rh=0
 alterparam amp=60u
 reset
-tran 5p 282n
+tran 20p 282n
 let vdiff = v(outp) - v(outn)
 wrdata prbs_low.txt vdiff
 .endc

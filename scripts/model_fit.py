@@ -37,11 +37,8 @@ class FitError(Exception):
 # Inputs
 # ----------------------------------------------------------------------------
 
-def read_ac(path, curves=1):
-    """Frequencies and complex curves of an ngspice wrdata file of an ac run.
-
-    wrdata writes frequency, real and imaginary part for each vector.
-    """
+def read_rows(path, columns, least, what):
+    """Finite number rows of an ngspice wrdata file, each of `columns` fields."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
@@ -53,18 +50,27 @@ def read_ac(path, curves=1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3 * curves:
-            raise FitError(f"{path}:{number}: expected {3 * curves} columns, found {len(fields)}")
+        if len(fields) != columns:
+            raise FitError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
             raise FitError(f"{path}:{number}: not a number: {line.strip()[:60]}")
 
-    if len(rows) < 10:
-        raise FitError(f"{path}: fewer than ten frequencies")
+    if len(rows) < least:
+        raise FitError(f"{path}: fewer than ten {what}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path}: NaN or infinite values")
+    return data
+
+
+def read_ac(path, curves=1):
+    """Frequencies and complex curves of an ngspice wrdata file of an ac run.
+
+    wrdata writes frequency, real and imaginary part for each vector.
+    """
+    data = read_rows(path, 3 * curves, 10, "frequencies")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise FitError(f"{path}: frequency does not increase from above zero")
@@ -78,29 +84,7 @@ def read_ac(path, curves=1):
 
 def read_sweep(path):
     """Swept values and one result of an ngspice wrdata file of a dc run."""
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise FitError(f"{path}: cannot read ({error.strerror})")
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise FitError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number: {line.strip()[:60]}")
-
-    if len(rows) < 10:
-        raise FitError(f"{path}: fewer than ten points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: NaN or infinite values")
+    data = read_rows(path, 2, 10, "points")
     if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] != 0:
         raise FitError(f"{path}: the sweep does not rise from zero")
     return data[:, 0], data[:, 1]

@@ -24,9 +24,9 @@ Cw_pa_n   pa_n  vss 10f
 * ----------------------------------------------------------------------------
 * DC loop: integrator and actuator, broken between vint_o and vint_i
 * ----------------------------------------------------------------------------
-.subckt alron_fe_loop outp outn dc_loop_on hi hi_b nb pb vint_o vint_i gf_s gc_s gf_d vdd vss
+.subckt alron_fe_loop in_s in_d outp outn dc_loop_on hi hi_b nb pb vint_o vint_i gf_s gc_s gf_d vdd vss
 
-xint   outp outn dc_loop_on hi hi_b nb pb vhold vint_o on on_b vdd vss alron_dcint
+xint   in_s in_d outp outn dc_loop_on hi hi_b nb pb vhold vint_o on on_b vdd vss alron_dcint
 xact   vint_i on on_b hi hi_b nb pb vhold gf_s gc_s gf_d vdd vss alron_dcact
 
 * estimated wire loads
@@ -37,6 +37,8 @@ Cw_on_b   on_b   vss 5f
 Cw_gf_s   gf_s   vss 20f
 Cw_gc_s   gc_s   vss 20f
 Cw_gf_d   gf_d   vss 20f
+Cw_in_s   in_s   vss 2f
+Cw_in_d   in_d   vss 2f
 .ends alron_fe_loop
 
 * ----------------------------------------------------------------------------
@@ -47,7 +49,7 @@ Cw_gf_d   gf_d   vss 20f
 xbias  vdd vss nb pb alron_bias
 xpair  iin g_s in_d g_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd vss alron_tia_pair
 xback  out_s out_d nb outp outn vdd vss alron_fe_back
-xloop  outp outn dc_loop_on hi hi_b nb pb vint_o vint_i gf_s gc_s gf_d vdd vss alron_fe_loop
+xloop  iin in_d outp outn dc_loop_on hi hi_b nb pb vint_o vint_i gf_s gc_s gf_d vdd vss alron_fe_loop
 
 * estimated wire loads
 Cw_nb     nb    vss 50f

@@ -18,7 +18,7 @@ xbias vdd 0 nb pb alron_bias
 * every block that the bias feeds, as in the top level
 xrng  range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
 xpair iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
-xloop outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
+xloop iin in_d outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
 xref  out_d ref 0 alron_reflpf
 xpost ref out_s pa_p pa_n nb vdd 0 alron_postamp
 xbufp pa_p outp nb vdd 0 alron_outbuf

@@ -22,7 +22,7 @@ xrng  range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
 xbias vdd 0 nb pb alron_bias
 xpair iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
 vlp   dc_loop_on 0 dc 0
-xloop out_s out_s dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
+xloop iin in_d out_s out_s dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
 cpd   iin 0 100f
 cpad  iin 0 100f
 rpd   iin 0 10meg

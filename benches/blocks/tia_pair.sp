@@ -15,7 +15,7 @@ xrng  range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
 xpair iin g_s in_d g_d pk hi hi_b lo lo_b nb pb gf_s gc_s gf_d out_s out_d vdd 0 alron_tia_pair
 
 * the DC loop held open, so that the sinks carry I0
-xloop outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
+xloop iin in_d outp outn dc_loop_on hi hi_b nb pb vint vint gf_s gc_s gf_d vdd 0 alron_fe_loop
 vprs  g_s iin  dc 0 ac {vsig}
 iprs  0   g_s  dc 0 ac {isig}
 vprd  g_d in_d dc 0 ac {vdum}

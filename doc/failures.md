@@ -172,6 +172,22 @@ the tail current. The save is repeated after each reset.
 4.3 **Offset printed twice.** The offset row takes one value a sample, so the low range's
 offset is printed under its own name (vos_low_mv).
 
+4.4 **Start-up case that could not fail.** The zero-current case of the start-up testbench held
+only `nbc` and `nb` at zero, so the operating point put the PMOS gates low and the core ran from
+t = 0. Every node of the core and its mirrors is now held in its zero-current state (NMOS gates at
+0 V, PMOS gates at `vdd`), and the start-up node starts discharged. With the start-up device MS3
+removed from a copy of the bias netlist, the tail current then stays at 1e-11 A for 20 us and the
+testbench finds no start (tt, schematic, 2026-12-21), while the 1 us ramp still starts without
+MS3 at 1.42 us, so the ramp alone shows nothing about the start-up circuit. The level that the
+zero-current case must reach is taken from the ramp's settled current, so that a core that never
+starts cannot pass against itself.
+
+4.5 **PRBS run time with the DC loop.** With the loop and the extracted pair, one corner of the
+prbs, prbs_light and prbs_open testbenches took 464, 745 and 398 s (tt, seven runs in parallel),
+because `tran 5p` caps ngspice's time step at 5 ps. With `tran 20p` the edges of 100 ps still get
+five steps or more, the eye at tt moved from 99.77 to 99.80 % and the swing by 0.02 mV, and the
+prbs testbench takes 115 s alone.
+
 ## 5. Model
 
 5.1 **Biquad and zero alone.** The first fit gave each range's TIA response two poles and one
@@ -193,6 +209,23 @@ the same model stalled in a transient at 271 ns of a 282 ns PRBS7 run, with the 
 Because tn follows the range pin, a range change kicks the states, so the model is not used for
 the range change (section 3 of the datasheet gives that run on the transistors).
 
+5.3 **Compression slope at zero light.** The first compression curve, the smoothed lesser of the
+linear output and a line that folds back beyond `usat`, had a slope of 0.988 at zero light, which
+cost 0.1 dB of model_zt. The curve is now divided by its slope at zero light, so the small-signal
+Zt is unchanged.
+
+5.4 **Loop state across a range change.** Written as `ddt(tc * a)` with tc of each range, the
+loop's state would be scaled at every range change. The charge now uses the high range's tc and
+the conductance carries the ratio of the two corners, so a range change leaves the state alone.
+
+5.5 **PRBS15 through the model with the loop closed.** The model's loop removes the pattern's
+average over its first tens of microseconds, which closes the eye of the whole pattern in the
+record. `benches/model/prbs15.sp` holds the loop open.
+
+5.6 **Parameter order in decks.** A lone `.param lp=0` ahead of the fixture's `.param lp=1` lost
+to it. Testbenches that hold the loop open set `alterparam lp=0` in their control block, and the
+model's step deck sets its parameters after the include.
+
 ## 6. Range change and overload
 
 6.1 **High range at 100 uA.** In `make rangeswitch` at ss_cold (pair extracted) the change to the
@@ -207,3 +240,74 @@ datasheet states that the low range must be selected above that limit.
 swing only. At tt in the high range 90 uA passed with 63.7 % of a 5.1 mV swing, against 53.8 mV
 without light, because the swing shrinks as the chain saturates. The search now also needs 50 %
 of the swing at the lowest average, which sets every limit of the record.
+
+## 7. DC loop
+
+Entries 7.1 to 7.11 come from `signoff sim signoff/alron.toml BENCH --schematic` on the loop's
+leaves while they were designed, and 7.12 to 7.16 from the pair's configuration and an ac probe
+of each input on its extraction, 2026-12-21.
+
+7.1 **Latch at full sink in the dark.** With `outp - outn` as the integrator's only input, the
+operating point in the low range at tt put the sink above the light plus what the TIA output can
+source (about 0.32 mA). The signal input then collapsed to about 0.07 V, the outputs read as light
+and the integrator went to its rail. A guard in `alron_dcint` compares `in_s` with `in_d` and pulls
+`vint` down by 20 uA while the signal input sits well below the dummy's.
+
+7.2 **Fold-back at overload.** At ss_cold in the low range the open-loop `outp - outn` turns
+negative above about 550 uA, so a step of 0 to 1 mA left the sink off for good. The same guard
+raises `vint` by 0.4 uA (high range) or 1.2 uA (low range) while `in_s` sits well above `in_d`.
+
+7.3 **Low G at the dark null.** G at the null was three to four times low, because the standing
+source's output conductance competed with a diode that carried 0.4 uA. A pedestal current failed
+too, since its mismatch was as large as I0/14. The standing source is now cascoded and the diode
+carries only the difference current.
+
+7.4 **Headroom of a PMOS V-to-I.** A spill device in series with a PMOS V-to-I left no headroom at
+ss_cold, and the corner fell to 5.4 kHz. Fine and coarse currents now come from separate mirror
+copies.
+
+7.5 **Collapsed operating points under mismatch.** With a PMOS V-to-I, `vint` at 0 V meant a full
+sink, and 3 of 40 mismatch samples found the collapsed state (offset -228 mV). The V-to-I is now
+an NMOS, so `vint` at 0 V turns the sinks off.
+
+7.6 **Logic in the hold path.** A NOR gate in the hold path stalled the operating point at mid
+levels. The guards are now currents into `vint`.
+
+7.7 **Slow fine-gate switch.** A standard-Vt switch on the fine gate, at about 0.8 V, put a pole
+near 25 kHz at ss_cold (59 deg of phase margin). It is now an lvt switch of W 2 um.
+
+7.8 **Overload pump overshoot.** A 2 uA overload pump overshot by 36 % at ff_hot. The pumps are now
+0.4 and 1.2 uA, and the integrator capacitor 30 pF.
+
+7.9 **Guard trips under mismatch.** The guard's comparator tripped in some mismatch samples. Its
+mirrors are now long devices in strong inversion with cascoded sink units, and its pair is W 0.84
+L 1.
+
+7.10 **Hold replica.** The `vhold` replica was off by 76 uA of sink until its own sink was cascoded
+like the main one.
+
+7.11 **Mirror ratio after the sinks shrank.** When the pair's sinks became W 2 L 2 and W 6 L 0.15
+(7.12), the actuator's mirror ratios and G no longer matched. Both diodes were resized to 1:14.
+
+7.12 **Sinks add 31 fF to each input.** The first drawn sinks (fine W 8 L 4, coarse W 16 L 0.5)
+added 30.7 fF to `in_s` and 31.0 fF to `in_d` at tt against a limit of 10 fF, 14.6 fF of it in the
+devices and the rest in a separate sink row, its track and an m3 spine along the input. The coarse
+sink is now W 6 L 0.15 (1.1 mA at Vgs 1.3 V at ss_cold, against 1.7 mA for the W 16 L 0.5 device)
+and the fine sink W 2 L 2. Both sit along the top of the feedback resistor row with 2 um m3 stubs
+onto the input, which adds 7.9 fF at tt and 8.2 fF at ss_cold. A sink row above the input channel
+had given 12.9 fF, because the longer plate drops of Cf and Cx count at the input through Rf.
+
+7.13 **Latch-up rule LU.2 in the sink row.** With taps only at the ends of the interleaved fine
+group, its centre units lay about 16 um from a tap. A substrate tap was added in the middle.
+
+7.14 **Sink gates shorted to the MIM bottom plates.** With the gate tracks above the MIM tracks in
+the channel, the sinks' m3 gate stubs crossed the Cp bottom-plate drops, and LVS merged `gf_s`
+with both `cpb` nets. The gate tracks now lie below the MIM tracks.
+
+7.15 **Sinks on the axis.** A sink row across the pair's axis pushed the pb and vdd spines to the
+left edge, adding full-width tracks. The sinks and their stubs stay out of the axis lane.
+
+7.16 **Layout script.** Two gate stubs of the coarse sink 0.4 um apart left a 0.01 um notch in m3
+(m3.2), so every stub of a device now uses the same x. A misplaced parenthesis dropped the PMOS
+rows' vertical offset and gave nwell.1 errors.
+
