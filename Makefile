@@ -81,10 +81,13 @@ plots: all
 	  $(foreach bench,$(PLOT_BENCHES),--$(bench) $(BUILD)/plots/$(bench)/spec/$(bench)/tt) --out doc \
 	  --caption "signoff sim $(CONFIG) {bench} --corner tt, pair extracted, $$(date +%Y-%m-%d)"
 
+# signoff runs two simulations at a time unless told otherwise
+JOBS ?= $(shell nproc)
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	signoff run $(PAIR_CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) $(PAIR_CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

@@ -11,6 +11,8 @@ xcore iin iin in_d in_d range_hi dc_loop_on vint_o vint_i outp outn vdd 0 alron_
 * The actuator input is a gate, so a series voltage injects exactly. The
 * phase is wrapped into (-360, 0], so a loop of the wrong sign reads about
 * -90 deg while an operating point finds the same balance with either sign.
+* A loop gain that never falls through unity keeps the preset phase of
+* +1 deg, which reads as -179 deg of margin: such a loop has none to claim.
 vinj  vint_i vint_o dc 0 ac 1
 
 .control
@@ -23,6 +25,8 @@ ac dec 20 10 100e6
 let t = -v(vint_o) / v(vint_i)
 let mag_t = mag(t)
 let ph_t = 180 / pi * ph(t)
+let fu_high_dark = 0
+let ph_high_dark = 1
 meas ac fu_high_dark when mag_t=1 fall=1
 meas ac ph_high_dark find ph_t at=fu_high_dark
 set ph_high_dark = "$&ph_high_dark"
@@ -35,6 +39,8 @@ ac dec 20 10 100e6
 let t = -v(vint_o) / v(vint_i)
 let mag_t = mag(t)
 let ph_t = 180 / pi * ph(t)
+let fu_high_lit = 0
+let ph_high_lit = 1
 meas ac fu_high_lit when mag_t=1 fall=1
 meas ac ph_high_lit find ph_t at=fu_high_lit
 set ph_high_lit = "$&ph_high_lit"
@@ -48,6 +54,8 @@ ac dec 20 10 100e6
 let t = -v(vint_o) / v(vint_i)
 let mag_t = mag(t)
 let ph_t = 180 / pi * ph(t)
+let fu_low_dark = 0
+let ph_low_dark = 1
 meas ac fu_low_dark when mag_t=1 fall=1
 meas ac ph_low_dark find ph_t at=fu_low_dark
 set ph_low_dark = "$&ph_low_dark"
@@ -60,6 +68,8 @@ ac dec 20 10 100e6
 let t = -v(vint_o) / v(vint_i)
 let mag_t = mag(t)
 let ph_t = 180 / pi * ph(t)
+let fu_low_lit = 0
+let ph_low_lit = 1
 meas ac fu_low_lit when mag_t=1 fall=1
 meas ac ph_low_lit find ph_t at=fu_low_lit
 set ph_low_lit = "$&ph_low_lit"

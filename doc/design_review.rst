@@ -170,3 +170,109 @@ so.
      - One plain deck per leaf in ``benches/blocks/``, run at the crossings by ``make crossings``.
      - ``doc/crossings.md``
 
+
+2. Version 2
+============
+
+Version 1 as built and the plan for version 2 were reviewed in the same way, and the plan was
+changed as the table states. This revision builds the DC loop. The rows marked "open" belong to
+the later work on margins (sampled Zt_low, headroom under data, supply rejection, both model sets)
+and on the drawn blocks and the model's views, and name the test that will cover them. Figures
+come from ``signoff run signoff/alron.toml`` with the drawn pair extracted, 2026-12-21, unless the
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Zt_low under mismatch at ff_hot: 30 samples give mean - 3 sigma of 54.00 dBOhm, because
+       Rf_L is one 0.69 x 0.68 um unit whose heads mismatch by about 7.6 % sigma.
+     - blocks ``zt_low`` under mismatch
+     - Open: Rf_L of about ten times the area, in the margins work.
+     - open: a sampled Zt_low row at ss_hot and ff_hot
+   * - D2
+     - With average light at ss_cold the high range's band falls to 294 MHz at 40 uA, and a
+       20 uA pp PRBS7 gives 30 errors at 50 uA and 58 at the 62.5 uA that version 1's datasheet
+       stated.
+     - blocks the function under light
+     - The DC loop removes the average at the TIA input. The overload record now runs at all five
+       corners in both modes, and the datasheet's limits come from its worst corner.
+     - ``light_errors`` and ``light_eye`` (250 uA high, 1 mA low) and ``dcloop_residual`` at
+       every corner; ``make overload``
+   * - D3
+     - ``sat_margin`` is judged at zero light only, and a 20 uA one takes the SF1 sink's margin
+       from 108.8 to 26.3 mV at ss_cold.
+     - margin, a row that cannot see its case
+     - Open: the row at the one levels with the loop held open, in the margins work.
+     - open: ``sat_margin`` at the one levels
+   * - D4
+     - The reference filter removes the dummy's response to the supply above about 130 kHz, so the
+       differential supply rejection is -23.8 dB from 1 to 10 MHz and -11.5 dB at 530 MHz.
+     - margin, no testbench
+     - Open: a supply-rejection testbench and rows, in the margins work.
+     - open: a supply-rejection testbench
+   * - D5
+     - The start-up testbench's zero-current case held only two core nodes at zero, so the core
+       ran from t = 0 and the case could not fail. Only a 1 us ramp was shown.
+     - start-up not shown
+     - Every node of the core and its mirrors starts in its zero-current state and the start-up
+       node discharged, and the level to reach comes from the ramp's settled current. With the
+       start-up device removed from a copy, the core stays off (``doc/failures.md`` 4.4).
+       ``startup_ramps`` adds 100 us and 1 ms ramps at 1.62 and 1.98 V.
+     - ``startup``, ``startup_ramps``, ``startup_release`` (the start-up device's final current)
+   * - K1
+     - The kit's two model sets give Rf_L 1036 and 846 Ohm at 0 V, so Zt_low reads 58.46 dBOhm at
+       tt on the legacy set.
+     - margin, the design rests on the heads
+     - Open: a body-dominated Rf_L or wide short units, in the margins work.
+     - open: ``make legacy-models``
+   * - L1
+     - The model is linear to 810 mV at 300 uA where the transistors peak near 207 mV and fold
+       back, and it has no loop, noise, supply current or photodiode capacitance.
+     - the model misleads an integrator
+     - The model gains ``dc_loop_on``, the loop as a high-pass per range fitted from the
+       transistors' corner, and a compression fitted from a DC sweep of light with the loop open.
+       Noise, supply current and the photodiode capacitance are open, in the work on the model's
+       views.
+     - ``model_zt`` with the loop closed, ``model_one_level``; open: rows on the photodiode,
+       noise and supply current
+   * - V1
+     - A sink driven straight from the integrator has a transconductance that follows its
+       current, so the loop's corner moves by about 30 between the dark low range and the high
+       range at 250 uA, and the actuator's noise reaches the input.
+     - blocks the loop's targets and the noise row
+     - A V-to-I converter with its standing current subtracted, mirrored 1:14 into the sinks, an
+       integrator whose gain the range switches, and an RC of 0.75 MHz on every sink gate.
+     - ``dcloop_corner`` at zero light and at the largest average in both ranges; ``noise_high``
+       with the loop closed
+   * - V2
+     - With a fixed I0 a range change steps both TIA outputs by 12.4 mV, the reference follows
+       only through its filter, and with the loop off the integrator winds up to a rail.
+     - margin, regression on the range change
+     - I0 switches with the range (6.8 and 24.6 uA at tt), and the integrator is held at its null
+       while the loop is off.
+     - ``make rangeswitch`` with the loop closed; ``offset`` (loop closed) and ``offset_open``
+   * - V3
+     - An lvt M1 lowers node C by 118 mV at ss_cold and takes node B to 0.07 V, below the SF1
+       sink's saturation.
+     - blocks ``sat_margin``
+     - M1 stays a standard nfet_01v8.
+     - ``sat_margin``; open: the row at the one levels
+   * - V4
+     - With S = 2.64 dB from the resistor corner and T = 0.91 dB from the transistors, no design
+       fits both the crossings and the locked corners with 0.3 dB to spare.
+     - process, target out of reach
+     - The crossings stay listed in ``signoff/pending``.
+     - ``make crossings``
+   * - V5
+     - A 300 us settling run at a 2 ns step takes about 10 minutes, and an eye inside it days.
+     - process
+     - Settling runs on steps of DC light with a maximum step of 100 ns, and every eye under light
+       starts from the operating point with the loop closed.
+     - ``dcloop_settle``, ``dcloop_overshoot``; CI time

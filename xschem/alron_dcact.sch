@@ -99,6 +99,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1260 440 0 0 {name=RSR2 L=9.5 model=res_hi
 C {lab_pin.sym} 1260 410 0 1 {name=l50 lab=sr}
 C {lab_pin.sym} 1260 470 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1240 440 0 0 {name=l52 lab=vss}
+T {second of the two RSR units} 1320 480 0 0 0.2 0.2 {}
 T {---- null current ----} -100 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 860 0 0 {name=MPI0 L=0.5 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l53 lab=vdd}

@@ -271,6 +271,7 @@ C {lab_pin.sym} 860 2550 0 1 {name=l163 lab=vhold}
 C {lab_pin.sym} 820 2580 0 0 {name=l164 lab=on}
 C {lab_pin.sym} 860 2610 0 1 {name=l165 lab=vint_o}
 C {lab_pin.sym} 860 2580 0 1 {name=l166 lab=vdd}
+T {PMOS half of the hold switch, for vhold near mid-supply} 900 2620 0 0 0.2 0.2 {}
 T {---- wiring ----} -100 2900 0 0 0.3 0.3 {}
 C {capa.sym} 0 3000 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} 0 2970 0 1 {name=l167 lab=ip}

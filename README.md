@@ -10,14 +10,19 @@ and 56 dBOhm in the low range, selected by the pin `range_hi`, and drives two li
 inputs of 150 fF from one 1.8 V supply. A shunt-feedback TIA with a peaking capacitor between its
 NMOS and PMOS source followers amplifies the photocurrent, and a matched dummy TIA gives the
 reference level. A resistively loaded post-amplifier, two source-follower buffers and a
-beta-multiplier bias complete the chain. The datasheet is `doc/datasheet.md`.
+beta-multiplier bias complete the chain. An offset-cancelling DC loop, closed while the pin
+`dc_loop_on` is high, takes the average photocurrent out of the signal TIA's input, so the chain
+works under average light and `outp - outn` swings about 0 V. The datasheet is `doc/datasheet.md`.
 
 ```
             +------------------ alron_tia_pair ------------------+
  iin ---in_s|-g_s-> TIA (signal) ----------------------------out_s|---> postamp ---> outbuf ---> outp
-            |                                                     |       ^   |
+            |  sinks (fine, coarse) at in_s                       |       ^   |
             | 200 fF replica -in_d-g_d-> TIA (dummy) --------out_d|-> reflpf    +---> outbuf ---> outn
-            +-----------------------------------------------------+
+            |  sinks at in_d, held at I0                          |
+            +---------------------^-------------------------------+
+                                  | gf_s, gc_s, gf_d
+ dc_loop_on ---> dcint (integrates outp - outn) ---> dcact (V-to-I, 1:14 mirrors, gate RCs)
  range_hi ---> rngdrv ---> hi, hi_b, lo, lo_b, pk      bias (beta multiplier, start-up) ---> nb, pb
 ```
 
@@ -81,8 +86,9 @@ redraw the datasheet plots. These records run outside CI and write their tables 
 | Command | Record | Datasheet |
 |---|---|---|
 | `make model-prbs` | PRBS15 through the model at the five corners | section 7 |
-| `make rangeswitch` | `range_hi` toggled under 100 uA of light at ss_cold | section 8 |
-| `make overload` | the largest average photocurrent of each range with the eye open, at tt and ss_hot | section 9 |
+| `make rangeswitch` | `range_hi` toggled under 100 uA of light at ss_cold, DC loop closed | section 9 |
+| `make overload` | the largest average photocurrent of each range with the eye open, at the five corners with the DC loop closed and open | section 9 |
+| `make powerup` | supply ramp under 100 uA of light at the five corners, the DC loop's settling | section 9 |
 | `make crossings` | each block testbench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make offset-corners` | the 40 mismatch samples at ss_cold and ff_hot | `doc/crossings.md` |
 
@@ -100,7 +106,7 @@ the Python packages and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | one leaf schematic and symbol per block |
+| `xschem/` | one leaf schematic and symbol per block, the DC loop's integrator (`alron_dcint`) and actuator (`alron_dcact`) among them |
 | `spice/` | the top level, `alron_fe` and `alron_fe_core`, in hand-written SPICE |
 | `benches/` | plain ngspice testbenches, one per figure group; `blocks/` one per leaf, with `crossings.toml`; `model/` the model's fit and check; `records/` the range change and overload, with `records.toml` |
 | `layout/` | the Magic script that draws the TIA pair |

@@ -14,8 +14,11 @@ follower sets the transimpedance with a tapped res_high_po feedback resistor. A 
 between the two followers widens the high range's band. A matched dummy TIA with a 200 fF input
 replica gives the reference level through an RC low-pass filter. A resistively loaded,
 source-degenerated differential post-amplifier and two NMOS source-follower buffers drive the
-outputs, and a beta-multiplier bias with start-up feeds every current source. The range driver
-is a transistor-level leaf (`alron_rngdrv`). The design holds no synthesised logic, so no logic
+outputs, and a beta-multiplier bias with start-up feeds every current source. An
+offset-cancelling DC loop senses `outp - outn`, integrates it, and takes the average photocurrent
+out of the signal TIA's input through a sink, so every stage stays at its zero-light operating
+point under average light and `outp - outn` settles at 0 V. The range driver is a
+transistor-level leaf (`alron_rngdrv`). The design holds no synthesised logic, so no logic
 testbench, flow or logic fault applies.
 
 Every figure in this document comes from ngspice with the SKY130 models, and each table names the
@@ -32,7 +35,8 @@ The top cell `alron_fe` has the pins below.
 |---|---|---|
 | `iin` | input | Photodiode anode. Photocurrent flows into the pin, which sits at 0.80 to 0.87 V. |
 | `range_hi` | input | CMOS level. High selects the high range, low the low range. |
-| `outp`, `outn` | output | Each drives 150 fF. `outp - outn` rises with photocurrent from about 0 V at zero light. |
+| `dc_loop_on` | input | CMOS level. High closes the DC loop, low holds it open at its null. |
+| `outp`, `outn` | output | Each drives 150 fF. `outp - outn` follows the photocurrent about its average with the loop closed, and about 0 V at zero light with it open. |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V. |
 
 ## 3. Operating Conditions
@@ -128,9 +132,11 @@ diodes, the length of the sinks and sources that mirror them. The post-amplifier
 resistor between its two sources, each with its own tail, so its gain is close to the ratio of
 its load and degeneration resistors and does not follow the tail current.
 
-5.5 **Reference and average light.** The dummy TIA sees no light, so a zero bit sits near 0 V
-differential and a one bit at I Zt. The outputs carry the average photocurrent, and bits must be
-decided at the midpoint of the settled one and zero levels, never at 0 V (section 15).
+5.5 **Reference and average light.** The dummy TIA sees no light. With the DC loop closed the
+signal TIA's sink takes the average photocurrent, so `outp - outn` swings about 0 V and a slicer
+at 0 V decides the bits. With the loop held open a zero bit sits near 0 V differential and a one
+bit at I Zt, the outputs carry the average photocurrent, and bits must be decided at the midpoint
+of the settled one and zero levels (section 15). Section 8 describes the loop.
 
 ## 6. Typical Performance
 
@@ -158,8 +164,15 @@ and the two are not expected to integrate to the same figure.
     Zt(s) = Z0 (1 + s/wz) / ((1 + s/(Q wn) + s^2/wn^2) (1 + s/wl))
 
 and the post-amplifier with its buffers as H(s) = A / (1 + s/(Qp wp) + s^2/wp^2), followed by
-the buffers' output resistance into the external load. `outp - outn` is H(s) Zt(s) times the
-current into `iin`, added to the output levels at zero light, and `outp` carries the measured
+the buffers' output resistance into the external load. With `dc_loop_on` high the photocurrent
+first passes the loop's high-pass L(s) = (s/wc) / (1 + s/wc), with one corner per range. The
+linear output u = H(s) Zt(s) L(s) i(iin) then passes the compression
+
+    C(u) = (u + b)/2 - sqrt(((u - b)/2)^2 + knee^2),  b = usat (1 + fold) - fold u
+
+the smoothed lesser of the line u and a line of slope -fold through (usat, usat), so the output
+peaks near usat and folds back beyond it. `outp - outn` is (C(u) - C(0)) / C'(0), added to the
+output levels at zero light, so the small-signal Zt is unchanged, and `outp` carries the measured
 share of it. The `range_hi` pin selects each range's parameters. The input is a virtual ground
 at the TIA's input level, so the photodiode's capacitance takes no current and is already part of
 the fitted poles. The zero lies in the right half-plane (negative fz): it is the photocurrent
@@ -198,35 +211,93 @@ from the same run. The PRBS7 eye (127 bits) is the CI figure, and the PRBS15 eye
 | ff_cold | 628.8 / 626.8 | 1270.4 / 1260.5 | 0.036 | 0.102 | 100.0 | 100.0 | 0 |
 | ff_hot | 559.6 / 558.4 | 1164.9 / 1155.4 | 0.041 | 0.103 | 100.0 | 100.0 | 0 |
 
-The model is linear and noiseless. It does not show the post-amplifier's saturation under
-average light (section 9), the range change (section 8) or mismatch, so those records run on the
-transistors. Its eye is that of a linear system with no noise and settles fully within the bit at
-tt, so it reads 100 %.
+7.4 **Loop and compression.** The same testbench fits the loop's corner of each range from the
+transistors' ac response with the loop closed at zero light (lower -3 dB point from 100 Hz), and
+the compression from a DC sweep of light with the loop open (0 to 300 uA in the high range and 0
+to 1 mA in the low range). It then compares the settled one level of a 200 uA pp PRBS7 in the high
+range with the loop open, model against transistors, which the project row `model_one_level`
+holds within 20 %. The figures below come from `signoff sim signoff/alron.toml model --corner
+CORNER` with the pair extracted, 2026-12-21.
 
-## 8. Range Change
+| Corner | fc high, transistors / model (kHz) | fc low, transistors / model (kHz) | usat high (mV) | fold high | knee high (mV) | Peak high (mV at uA) | usat low (mV) | fold low | Peak low (mV at uA) | Worst sweep error, high / low (mV) | One level, transistors / model (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27.8 / 27.9 | 35.8 / 35.9 | 222.1 | 0.063 | 24.0 | 217.2 at 105 | 192.0 | 0.302 | 184.5 at 330 | 3.1 / 2.5 | 200.4 / 204.9 |
+| ss_cold | 21.5 / 21.6 | 29.6 / 29.7 | 142.9 | 0.107 | 7.5 | 140.9 at 55 | 101.0 | 0.354 | 106.2 at 170 | 1.8 / 12.3 | 95.3 / 95.9 |
+| ss_hot | 21.2 / 21.2 | 28.0 / 28.0 | 213.0 | 0.075 | 18.1 | 208.9 at 85 | 172.9 | 0.368 | 167.8 at 270 | 2.6 / 3.2 | 181.0 / 185.1 |
+| ff_cold | 37.4 / 37.5 | 46.6 / 46.7 | 223.5 | 0.046 | 30.6 | 219.5 at 125 | 208.8 | 0.244 | 197.9 at 410 | 2.7 / 3.2 | 209.7 / 216.0 |
+| ff_hot | 34.4 / 34.5 | 41.0 / 41.1 | 278.4 | 0.052 | 43.0 | 271.9 at 160 | 261.8 | 0.292 | 242.6 at 510 | 2.2 / 2.7 | 263.4 / 271.1 |
 
-The range can be changed under light, because `alron_rngdrv` makes the new range's switches
-before it breaks the old ones. `make rangeswitch` runs the whole chain at ss_cold with 100 uA of
-average photocurrent and a 60 uA peak-to-peak PRBS7 at 500 Mb/s on top (100 ps edges), and
-changes `range_hi` with a 100 ps edge through the fixture's 1 kOhm, once each way
-(`signoff sim benches/records.toml rangeswitch --corner ss_cold --at rh=0,1`, pair extracted,
-2026-12-20, 6 min 28 s). Recovery runs from the pin's midpoint crossing to the first bit from
-which the eye holds 90 % of its settled opening with no bit decided wrongly, so its resolution is
-one bit. The largest excursion of V(iin) is taken from its settled average after the change, and
-most of it is the change of level between the ranges. The last V(iin) column gives how far the
-input leaves the band that it covers with data in the old range and the new one, where an opened
-loop would show as a slew.
+The one level differs by at most 3.0 % (ff_cold). At ss_cold the low range's knee fits to its
+least value and the sweep's worst error is 12.3 mV, where the transistors fold back more sharply
+than the model's curve. The model is noiseless, draws no supply current, and does not show the
+range change or mismatch, so those records run on the transistors. Its eye is that of a system
+with no noise and settles fully within the bit, so it reads 100 %.
 
-| Change | Settled eye (%) | Swing (mV) | Recovery (ns) | V(iin) before / settled (V) | Largest excursion (mV) | Beyond both ranges (mV) | outp zero / one (V) | outn zero / one (V) |
-|---|---|---|---|---|---|---|---|---|
-| high to low | 99.9 | 36.3 | 2.3 | 1.044 / 0.867 | +156.6 | -0.1 | 0.547 / 0.568 | 0.497 / 0.482 |
-| low to high | no eye | -18.3 | none | 0.865 / 1.096 | -256.6 | -15.9 | 0.594 / 0.582 | 0.471 / 0.477 |
+## 8. DC Loop
 
-The change to the low range is back within the first bit, and the input stays inside both ranges'
-bands, so the open loop of review row R7 does not occur. The change to the high range gives no
-eye, because 100 uA lies above the high range's average-light limit (section 9). The input then
-settles at 1.096 V and swings 0.97 to 1.22 V with the data, so the TIA loop itself saturates, and
-the residual swing at the outputs is inverted. Above that limit the low range must be selected.
+8.1 **Operation.** `alron_dcint` low-pass filters `outp` and `outn` (100 kOhm and 1 pF each,
+1.6 MHz) into an lvt PMOS pair (W 16 um, L 4 um, 4.5 uA tail), whose output mirrors divide its
+current by about 20 in the high range and 4.4 in the low range, so that |Zt| times the loop's gain
+stays nearly the same in both ranges. The output current charges a 30 pF MOS capacitor, and its
+voltage `vint` drives `alron_dcact`. There an NMOS V-to-I converter (W 160 um, L 2 um, on
+2.5 kOhm) carries a cascoded standing current of 40 uA, and only the difference from it reaches a
+diode, so the transconductance from `vint` to the sink holds at small currents. Mirror copies of
+that current, each 1:14, drive the fine sink up to about 40 uA and the coarse sink above it. Both
+sinks sit at each TIA input inside the pair (fine W 2 um L 2 um, coarse W 6 um L 0.15 um), and
+every sink gate is filtered by 110 kOhm and 1.9 pF (0.75 MHz), so the actuator's noise does not
+reach the input. The dummy's fine sink carries the null current I0 (6.8 uA in the high range and
+24.6 uA in the low range at tt, switched with the range so that I0 Rf stays nearly constant), and
+its coarse sink is held off, so both inputs carry the same capacitance. The integrator's output is
+single-ended, so it contains no common-mode loop.
+
+8.2 **Modes.** With `dc_loop_on` high the loop forces the average of `outp - outn` to the
+integrator's own offset, so it cancels the average light and the offsets of the pair, the
+post-amplifier and the buffers. With `dc_loop_on` low, `vint` is switched to `vhold`, the output
+of a quarter-size replica of the V-to-I converter at its null, the signal's fine sink takes the
+dummy's I0, and the coarse sink is turned off. The chain then behaves as version 1 with the sinks
+added, and closing the loop again starts near its null.
+
+8.3 **Guard.** A sink larger than the light and what the TIA output can source collapses the
+signal input to about 0.07 V, where the outputs read as light, and at ss_cold in the low range the
+open-loop `outp - outn` folds back below zero above about 550 uA. Either state would latch the
+loop. A comparator in `alron_dcint` watches `in_s` against `in_d` and pulls `vint` down by 20 uA on
+a collapse, and up by 0.4 uA (high range) or 1.2 uA (low range) while the signal input sits well
+above the dummy's. It adds about 2 fF of gate to each input.
+
+8.4 **Corner, stability and settling.** The next table gives the loop's figures at every corner,
+from `signoff sim signoff/alron.toml dcloop dcloop_stab settle prbs_light --corner CORNER` with
+the pair extracted, 2026-12-21. The corner is the lower -3 dB point of the differential Zt with
+DC light, at zero light and at the largest average of each range (250 uA high, 1 mA low). The
+phase margin comes from the loop gain with the loop broken at the integrator's output, in the
+same four cases. Settling follows a step of DC light from zero to the largest average, simulated
+with a maximum time step of 100 ns, and ends when `vint` stays within 5 % of its step and
+`outp - outn` within 10 mV of their final values. The residual is `outp - outn` at the operating
+point with the largest average.
+
+| Corner | Corner, high dark / 250 uA (kHz) | Corner, low dark / 1 mA (kHz) | Phase margin, least (deg) | Settling, high / low (us) | Overshoot, largest (%) | Residual, high / low (mV) |
+|---|---|---|---|---|---|---|
+| tt | 27.9 / 49.1 | 35.8 / 50.2 | 79.5 | 4.1 / 6.1 | 0.01 | -2.2 / 0.0 |
+| ss_cold | 21.6 / 51.3 | 29.7 / 34.7 | 78.1 | 3.6 / 9.6 | 0.09 | -0.5 / +1.1 |
+| ss_hot | 21.2 / 44.8 | 28.0 / 33.9 | 78.3 | 5.9 / 10.4 | 0.01 | -1.6 / +0.6 |
+| ff_cold | 37.5 / 57.0 | 46.7 / 62.1 | 78.8 | 4.4 / 2.3 | 2.98 | -2.9 / -0.7 |
+| ff_hot | 34.4 / 49.1 | 41.0 / 52.9 | 77.8 | 3.6 / 4.2 | 0.00 | -7.3 / -1.7 |
+
+The limits are 5 to 100 kHz for the corner, at least 60 deg of phase margin, at most 200 us and
+10 % for settling and overshoot, and 10 mV for the residual. A PRBS31 pattern's longest run of 31
+bits (62 ns) droops by about 2 pi f_c t, at most 2.4 % at 62 kHz.
+
+8.5 **Eye on average light.** The `prbs_light` testbench runs PRBS7 at 500 Mb/s on 250 uA of
+average light in the high range (20 uA pp) and on 1 mA in the low range (60 uA pp), from the
+operating point with the loop closed, and compares the eye's opening with the swing of the same
+range in the dark. Every corner decides every bit correctly.
+
+| Corner | Swing, high dark / 250 uA (mV) | Eye over dark swing, high (%) | Swing, low dark / 1 mA (mV) | Eye over dark swing, low (%) |
+|---|---|---|---|---|
+| tt | 53.6 / 50.9 | 94.8 | 38.0 / 36.6 | 96.2 |
+| ss_cold | 57.9 / 55.3 | 94.3 | 40.7 / 39.2 | 95.8 |
+| ss_hot | 60.5 / 57.5 | 95.1 | 41.7 / 40.1 | 96.0 |
+| ff_cold | 47.1 / 44.6 | 94.7 | 34.3 / 33.0 | 96.1 |
+| ff_hot | 48.2 / 45.7 | 94.9 | 34.1 / 32.8 | 96.2 |
 
 ## 9. Overload
 
@@ -355,7 +426,14 @@ carries 150 fF, and steps and PRBS edges are 100 ps.
 | offset | differential output offset at zero light, 40 mismatch samples |
 | prbs | PRBS7 at 500 Mb/s, 20 uA pp high and 60 uA pp low, errors and eye (`scripts/prbs.py`) |
 | stab | loop gain by Tian double injection at the M1 gate, signal and dummy loops, both ranges |
-| startup | bias start from a 1 us supply ramp and from the zero-current state, reference settling |
+| startup | bias start from a 1 us supply ramp and from the zero-current state of every core node, reference settling, start-up device's final current |
+| startup_ramps | bias current 10 us after 100 us and 1 ms supply ramps, at 1.62 and 1.98 V |
+| dcloop | the DC loop's low corner in both ranges at zero light and at the largest average, and the residual `outp - outn` there |
+| dcloop_stab | the DC loop's gain broken at the integrator's output, phase margin in the same four cases |
+| settle | settling and overshoot after a step of DC light to the largest average of each range |
+| prbs_light | PRBS7 on 250 uA (high) and 1 mA (low) of average light against the same range in the dark |
+| prbs_open | PRBS7 in both ranges with the DC loop held open |
+| offset_open | differential output offset with the DC loop held open, 40 mismatch samples |
 | peaking | high range with `pk` on and off, band and overshoot |
 | rngdrv | make-before-break overlap of each switch half at each edge |
 | model | block responses, the model's fit, its \|Zt\| error against the chain and its PRBS7 eye (`benches/model/`) |
@@ -365,28 +443,37 @@ same run, because `signoff/alron.toml` gives the pair its layout. The block test
 `benches/blocks/` run outside CI from `benches/crossings.toml` (`doc/crossings.md`), and the
 records of sections 8 and 9 from `benches/records.toml`.
 
-Two faults are planted in CI. `tests/faults/swap_outputs.patch` crosses the output buffers, and
-the eye row catches it. `tests/faults/pk_in_low_range.patch` drives the peaking switch from the
+Three faults are planted in CI. `tests/faults/swap_outputs.patch` crosses the output buffers, and
+the eye row catches it. `tests/faults/dcint_inputs_swapped.patch` swaps the integrator's inputs,
+so the DC loop has the wrong sign. An operating point still finds a balance, and the phase margin
+of `dcloop_stab` (about -25 to -50 deg at tt with the fault) catches it. `tests/faults/pk_in_low_range.patch` drives the peaking switch from the
 wrong inverter, so Cp is on in the low range and off in the high one. The fitted Q of the high
 range then falls to 0.60 to 0.62 and the row `model_q_high` catches it. The layout fault
 `tests/faults/replica_on_signal.patch` draws the replica capacitor on the signal side, and LVS of
 `signoff/alron_tia_pair.toml` catches it.
 
 The TIA pair is drawn by `layout/alron_tia_pair.tcl` with the kit's Magic generators, in
-15,273 um². `signoff run signoff/alron_tia_pair.toml` finds no DRC error and an LVS match.
+15,524 um², the DC loop's sinks included. The fine and coarse sinks sit along the top of the
+feedback resistor row, mirrored about the pair's axis with dummies on their outer sides, and rise
+onto each input node by 2 um m3 stubs. An ac probe of each input node on the extraction gives
+7.9 fF added at tt and 8.2 fF at ss_cold against the pair without sinks, about 5 fF of it in the
+devices. An interdigitated fine pair measured 9.2 and 9.7 fF, because the dummy's input track
+then runs beside the signal's, so the mirrored placement was kept. `signoff run
+signoff/alron_tia_pair.toml` finds no DRC error and an LVS match.
 
 ![Layout of the TIA pair](layout.png)
 
 ## 15. Application Notes
 
-15.1 **Average light.** The outputs are unipolar: `outp - outn` sits near 0 V with no light and
-rises by I Zt with the photocurrent, average included. The limiting amplifier must remove the
-average, with its own offset loop or AC coupling, and must decide bits at the midpoint of the one
-and zero levels. A slicer at 0 V decides every zero bit on noise and offset. An offset-cancelling
-DC loop in the front end is planned for a later version.
+15.1 **Average light.** With `dc_loop_on` high the front end removes the average light itself,
+up to the limits of section 3, and `outp - outn` carries the data about 0 V within the
+integrator's offset (section 4). The loop's low corner of 21 to 62 kHz passes long runs of equal
+bits with little droop (section 8.4). With `dc_loop_on` low the outputs are unipolar, `outp - outn`
+rises by I Zt with the photocurrent, average included, and the limiting amplifier must remove the
+average and decide bits at the midpoint of the one and zero levels.
 
 15.2 **Range selection.** The range can be changed while light falls on the photodiode
-(section 8). Above the high range's average-light limit of section 3 the low range must be
+(section 9). Above the high range's average-light limit of section 3 the low range must be
 selected, and a system that picks the range from the average level should switch below that limit
 with some hysteresis.
 
@@ -396,7 +483,7 @@ corner. After `make test`, `build/signoff/alron/spec/model/CORNER/card.inc` hold
 the model testbench fitted at that corner.
 
     .include card.inc
-    nfe  iin range_hi outp outn vdd 0 alron_fe_fit
+    nfe  iin range_hi dc_loop_on outp outn vdd 0 alron_fe_fit
     .control
     pre_osdi alron_fe.osdi
     .endc
