@@ -60,46 +60,62 @@ of tt and ss_hot in the overload record of section 9. The other corners were not
 ## 4. Electrical Characteristics
 
 The table gives every row of the specification at tt and at its worst corner, with the corners of
-section 10. The figures come from `signoff run signoff/alron.toml` on 2026-12-20 (`.ci/run` in a
-fresh clone, verdict SIGNOFF PASS), with the TIA pair extracted and the other blocks schematic.
-Noise is a `.noise` estimate, output noise from 1 MHz to 1 GHz over the midband transimpedance at
-10 MHz.
+section 10. The figures come from `signoff run -j 8 signoff/alron.toml` on 2026-12-21 (`.ci/run`
+in a fresh clone, verdict SIGNOFF PASS), with the TIA pair extracted, the other blocks schematic,
+and the DC loop closed. Noise is a `.noise` estimate, output noise from 1 MHz to 1 GHz over the
+midband transimpedance at 10 MHz.
 
 | Figure | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
-| Zt, high range (dBOhm) | at least 66 | 68.62 | 67.48 | ff_cold | extraction |
-| -3 dB frequency, high range (MHz) | at least 350 | 508.0 | 381.2 | ss_cold | extraction |
-| -3 dB frequency, high range, stretch (MHz) | at least 450 | 508.0 | 381.2 (missed) | ss_cold | extraction |
-| Zt, low range (dBOhm) | 54.5 to 57.5 | 56.07 | 55.13, 56.86 | ff_hot, ss_hot | extraction |
-| -3 dB frequency, low range (MHz) | at least 550 | 1007 | 589.0 | ss_cold | extraction |
-| Overshoot, 10 uA step, high range (%) | at most 10 | 4.46 | 4.46 | tt | extraction |
-| Overshoot, 30 uA step, low range (%) | at most 10 | 6.19 | 7.57 | ff_hot | extraction |
-| Input-referred noise, high range (nA rms) | at most 160 | 117.8 | 140.5 | ff_hot | extraction |
-| Output offset, 3 sigma of 40 samples (mV) | within 45 | -10.6 to 11.6 | | tt only | extraction |
-| Power (mW) | at most 16 at tt | 10.54 | | tt only | extraction |
-| PRBS7 eye, smaller of both ranges (%) | at least 50 at tt | 99.72 | | tt only | extraction |
+| Zt, high range (dBOhm) | at least 66 | 68.60 | 67.48 | ff_cold | extraction |
+| -3 dB frequency, high range (MHz) | at least 350 | 503.7 | 384.2 | ss_cold | extraction |
+| -3 dB frequency, high range, stretch (MHz) | at least 450 | 503.7 | 384.2 (missed) | ss_cold | extraction |
+| Zt, low range (dBOhm) | 54.5 to 57.5 | 56.02 | 55.09, 56.78 | ff_hot, ss_hot | extraction |
+| -3 dB frequency, low range (MHz) | at least 550 | 976.8 | 596.9 | ss_cold | extraction |
+| Overshoot, 10 uA step, high range (%) | at most 10 | 4.73 | 4.73 | tt | extraction |
+| Overshoot, 30 uA step, low range (%) | at most 10 | 6.50 | 7.84 | ff_hot | extraction |
+| Input-referred noise, high range (nA rms) | at most 160 | 124.2 | 149.2 | ff_hot | extraction |
+| Output offset, 3 sigma of 40 samples (mV) | within 45 | -14.1 to 10.2 | | tt only | extraction |
+| Power (mW) | at most 16 at tt | 10.55 | | tt only | extraction |
+| PRBS7 eye, smaller of both ranges (%) | at least 50 at tt | 99.80 | | tt only | extraction |
 | PRBS7 bit errors, both ranges | 0 | 0 | 0 | every corner | extraction |
-| Phase margin, high range (deg) | at least 45 | 68.8 | 68.8 | tt | extraction |
-| Phase margin, low range (deg) | at least 45 | 62.5 | 59.4 | ss_cold | extraction |
-| Bias start-up (us) | at most 10 | 3.58 | 4.50 | ss_hot | schematic (the bias) |
-| Model against transistors, largest \|Zt\| error (dB) | at most 1 | 0.089 | 0.103 | ff_hot | model and extraction |
-| PRBS7 eye through the model, high range, stretch (%) | at least 70 | 100.0 | 99.87 | ss_cold | model |
+| Phase margin, high range (deg) | at least 45 | 68.7 | 68.7 | tt | extraction |
+| Phase margin, low range (deg) | at least 45 | 63.1 | 60.0 | ss_cold | extraction |
+| Bias start-up (us) | at most 10 | 3.61 | 4.47 | ss_hot | schematic (the bias) |
+| Model against transistors, largest \|Zt\| error (dB) | at most 1 | 0.066 | 0.112 | ff_cold | model and extraction |
+| PRBS7 eye through the model, high range, stretch (%) | at least 70 | 100.0 | 100.0 | every corner | model |
 
-The project adds the rows below to the specification's. They come from the same run.
+The offset is the integrator's own input offset once the loop is closed. Its 3 sigma reaches
+-14.1 mV, inside the specification's limit but above the loop's aim of 10 mV. The project adds the
+rows below to the specification's. They come from the same run.
 
 | Figure | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
-| Zt, low range, at 1.62 and 1.98 V (dBOhm) | 54.5 to 57.5 | | 54.65, 57.39 | ff_hot 1.62 V, ss_hot 1.98 V | extraction |
-| Zt, high range, at 1.62 and 1.98 V (dBOhm) | at least 66 | | 67.12 | ff_cold 1.62 V | extraction |
-| Band gained by Cp, high range (%) | at least 10 at tt | 17.6 | | tt only | extraction |
-| Range switch overlap, each half and edge (ps) | at least 0 | 129.9 | 54.1 | ff_cold | extraction (the pair as the load) |
-| Drive switch resistance (Ohm) | at most 150 | 53.5 | 145.9 | ss_cold | extraction |
-| Least saturation margin (mV) | at least 30 | 102.1 | 64.6 | ss_hot | extraction |
-| Fitted Q of the high range's pole pair | at least 0.7 | 0.826 | 0.764 | ff_hot | model fit (extraction) |
+| Zt, low range, at 1.62 and 1.98 V (dBOhm) | 54.5 to 57.5 | | 54.54, 57.35 | ff_hot 1.62 V, ss_hot 1.98 V | extraction |
+| Zt, high range, at 1.62 and 1.98 V (dBOhm) | at least 66 | | 67.10 | ff_cold 1.62 V | extraction |
+| Band gained by Cp, high range (%) | at least 10 at tt | 17.4 | | tt only | extraction |
+| Range switch overlap, each half and edge (ps) | at least 0 | 124.3 | 51.2 | ff_cold | extraction (the pair as the load) |
+| Drive switch resistance (Ohm) | at most 150 | 55.1 | 139.7 | ss_cold | extraction |
+| Least saturation margin (mV) | at least 30 | 119.1 | 81.3 | ss_hot | extraction |
+| Bias current 10 us after 100 us and 1 ms supply ramps, at 1.62 and 1.98 V (%) | at least 90 | 100.0 | 100.0 | every corner | schematic (the bias) |
+| Start-up device's current once the bias runs (nA) | at most 100 | 0.00 | 0.00 | every corner | schematic (the bias) |
+| Power with the DC loop (mW) | at most 11.04 at tt | 10.55 | | tt only | extraction |
+| DC loop's low corner, both ranges, dark and largest average (kHz) | 5 to 100 | 27.9 to 50.2 | 21.2, 62.1 | ss_hot, ff_cold | extraction |
+| Residual `outp - outn` at 250 uA (high) and 1 mA (low) (mV) | within 10 | -2.2, 0.0 | -7.3 | ff_hot | extraction |
+| DC loop's phase margin (deg) | at least 60 | 79.5 | 77.8 | ff_hot | extraction |
+| DC loop's settling after a step of DC light (us) | at most 200 | 6.1 | 10.4 | ss_hot | extraction |
+| DC loop's overshoot of that step (%) | at most 10 | 0.01 | 2.98 | ff_cold | extraction |
+| PRBS7 bit errors on 250 uA (high) and 1 mA (low) | 0 | 0 | 0 | every corner | extraction |
+| Eye on that light over the dark swing (%) | at least 50 | 95.0 | 94.3 | ss_cold | extraction |
+| PRBS7 bit errors, DC loop held open | 0 at tt | 0 | | tt only | extraction |
+| Output offset, DC loop held open, 3 sigma of 40 samples (mV) | within 45 | -10.9 to 11.4 | | tt only | extraction |
+| Fitted Q of the high range's pole pair | at least 0.7 | 0.825 | 0.766 | ff_hot | model fit (extraction) |
+| Settled one level, model against transistors (%) | at most 20 | 2.2 | 3.0 | ff_cold | model and extraction |
 
 The PRBS eye has no noise in it, because ngspice's devices are silent in a transient. signoff
 prints "on the schematic" beside every row because every testbench also holds blocks that are still
-schematics (its closing note names them), so the source column is the one to read.
+schematics (its closing note names them), so the source column is the one to read. The low range's
+Zt at ff_hot with 1.62 V lies 0.04 dB inside its window.
 
 ## 5. Operation
 
@@ -187,29 +203,31 @@ and output resistance. `scripts/model_fit.py` fits both responses from 1 MHz to 
 chain's -3 dB frequency, taking out the pole that the buffer's output resistance makes with its
 load, since the model makes that pole itself. The testbench then simulates the model at the same
 corner and prints the largest |Zt| difference from the transistors' `outp - outn`, over the same
-band, in each range. The fitted parameters below come from `make model-prbs` on 2026-12-20, which
-runs the same testbench at the five corners (pair extracted).
+band, in each range. The fitted parameters below come from `signoff sim signoff/alron.toml model
+--corner CORNER` on 2026-12-21 (pair extracted), with the zero-light operating point and the loop
+held open for the fit.
 
 | Corner | fn high (MHz) | Q high | fz high (MHz) | fl high (MHz) | fn low (MHz) | Q low | fz low (MHz) | fl low (MHz) | fp (MHz) | Qp | A |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 577.9 | 0.826 | -4841 | 622.0 | 1051.6 | 0.906 | -4099 | 1155.1 | 3857 | 0.583 | -0.906 |
-| ss_cold | 472.3 | 0.810 | -2337 | 430.8 | 916.8 | 0.815 | -2741 | 572.9 | 3470 | 0.577 | -0.890 |
-| ss_hot | 463.3 | 0.831 | -2642 | 443.6 | 879.9 | 0.914 | -2678 | 665.1 | 3382 | 0.568 | -0.889 |
-| ff_cold | 704.2 | 0.779 | -10068 | 923.4 | 1236.4 | 0.862 | -6578 | 2058.4 | 4481 | 0.620 | -0.936 |
-| ff_hot | 636.0 | 0.764 | -7401 | 851.8 | 1155.8 | 0.881 | -5376 | 1671.8 | 4307 | 0.592 | -0.919 |
+| tt | 565.7 | 0.825 | -4613 | 632.1 | 1011.8 | 0.899 | -4008 | 1170.6 | 3833 | 0.583 | -0.906 |
+| ss_cold | 465.3 | 0.815 | -2348 | 439.1 | 876.5 | 0.838 | -2847 | 572.5 | 3459 | 0.577 | -0.890 |
+| ss_hot | 453.4 | 0.828 | -2594 | 446.8 | 846.6 | 0.905 | -2674 | 666.2 | 3362 | 0.567 | -0.887 |
+| ff_cold | 689.7 | 0.781 | -9248 | 947.6 | 1191.8 | 0.866 | -6411 | 2087.5 | 4462 | 0.620 | -0.937 |
+| ff_hot | 623.2 | 0.766 | -6941 | 875.1 | 1113.0 | 0.876 | -5198 | 1739.9 | 4287 | 0.592 | -0.918 |
 
 7.3 **Agreement and eye.** The next table compares the model with the transistors at each corner,
-from the same run. The PRBS7 eye (127 bits) is the CI figure, and the PRBS15 eye (32767 bits,
-20 uA peak to peak, 100 ps edges, high range) is run only by `make model-prbs`, which took 4 min
-5 s for the five corners.
+from the same runs, with the loop closed in both. The PRBS7 eye (127 bits) is the CI figure.
+`make model-prbs` runs a PRBS15 pattern through the model at the five corners with the loop held
+open. It was run for version 1 (datasheet of 2026-12-20: 99.85 % or more, no error) and was not
+run again for this revision.
 
-| Corner | -3 dB high, transistors / model (MHz) | -3 dB low, transistors / model (MHz) | \|Zt\| error high (dB) | \|Zt\| error low (dB) | PRBS7 eye (%) | PRBS15 eye (%) | PRBS15 errors |
-|---|---|---|---|---|---|---|---|
-| tt | 507.9 / 507.2 | 1006.4 / 998.7 | 0.037 | 0.089 | 100.0 | 100.0 | 0 |
-| ss_cold | 381.1 / 383.7 | 588.9 / 593.5 | 0.070 | 0.069 | 99.87 | 99.85 | 0 |
-| ss_hot | 391.1 / 392.5 | 724.1 / 724.3 | 0.056 | 0.055 | 99.92 | 99.94 | 0 |
-| ff_cold | 628.8 / 626.8 | 1270.4 / 1260.5 | 0.036 | 0.102 | 100.0 | 100.0 | 0 |
-| ff_hot | 559.6 / 558.4 | 1164.9 / 1155.4 | 0.041 | 0.103 | 100.0 | 100.0 | 0 |
+| Corner | -3 dB high, transistors / model (MHz) | -3 dB low, transistors / model (MHz) | \|Zt\| error high (dB) | \|Zt\| error low (dB) | PRBS7 eye (%) |
+|---|---|---|---|---|---|
+| tt | 503.6 / 503.3 | 976.4 / 971.6 | 0.061 | 0.066 | 100.0 |
+| ss_cold | 384.0 / 386.1 | 596.9 / 601.6 | 0.074 | 0.065 | 100.0 |
+| ss_hot | 386.0 / 387.7 | 707.2 / 706.1 | 0.077 | 0.083 | 100.0 |
+| ff_cold | 625.7 / 623.9 | 1237.2 / 1231.5 | 0.053 | 0.112 | 100.0 |
+| ff_hot | 557.8 / 556.6 | 1137.5 / 1130.4 | 0.063 | 0.076 | 100.0 |
 
 7.4 **Loop and compression.** The same testbench fits the loop's corner of each range from the
 transistors' ac response with the loop closed at zero light (lower -3 dB point from 100 Hz), and
