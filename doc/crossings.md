@@ -177,6 +177,28 @@ dB, and ss_rclow_cold misses by 0.40 dB. Fast and hot at 1.62 V holds with 0.11 
 dBOhm). The high range holds 66 dBOhm in every case, the least being 66.72 dBOhm at ss_rclow_cold.
 These misses are listed here and are not mended in this revision.
 
+5.7 **DC loop (version 2).** `benches/blocks/dcloop.sp` runs the integrator and the actuator
+with fixed input voltages through a real source impedance, in both ranges. It was added to the
+crossings and run once by `make crossings` on 2026-12-21, on the schematics of version 2 (the
+pair's sinks included). The other tables of section 4 were not regenerated from that run, and the
+chain's Zt_low estimate in it moved by at most 0.01 dB (54.09 to 57.64 dBOhm at the passive
+crossings). The loop's rows are below.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot_1v62 | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| dcint_gm_high | 0.3 to 1.5 | uS | 1.031 | 0.748 | 1.139 | 0.873 | 0.929 | 1.185 | 1.054 |
+| dcint_gm_ratio | 3.2 to 5.4 | | 4.57 | 4.84 | 4.37 | 4.83 | 4.71 | 4.44 | 4.38 |
+| dcact_g | 2 to 8 | mS | 2.37 | 2.12 | 1.12 * | 10.01 * | 2.51 | 2.21 | 2.05 |
+| dcact_i0_high | 4 to 11 | uA | 6.76 | 4.59 | 8.83 | 6.13 | 7.97 | 6.01 | 7.29 |
+| dcact_i0_ratio | 3.4 to 4.4 | | 3.64 | 3.51 | 3.46 | 3.50 | 3.45 | 3.64 | 3.67 |
+
+The integrator works in every case. The actuator's G, taken at 10 uA, 100 uA, 250 uA and 1 mA of
+sink current with the worst of the four given for each case, leaves its 2 to 8 mS window at fast and hot with 1.62 V
+(1.12 mS) and at ss with low resistors and capacitors, cold (10.0 mS). G scales the loop's corner,
+which the locked corners hold at 21 to 62 kHz against 5 to 100 kHz, so these cases would move the
+corner by about a factor of two down and four up. The chain's loop corner was not run at the
+crossings. Both misses are listed in `signoff/pending` and are not mended in this revision.
+
 ## 6. Offset at the Extremes
 
 The locked offset testbench with its 40 fixed-seed mismatch samples was run at the two extreme
