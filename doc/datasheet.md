@@ -353,8 +353,10 @@ The corners are listed below. Every row holds at each of them unless section 4 s
 | ff_hot | ff | 1.98 | 85 | low |
 
 The next table compares the extracted pair with its schematic (no wire loads inside the pair) at
-every corner. The extraction comes from the run of section 4, and the schematic from `signoff sim
-signoff/alron.toml ac step noise stab --schematic` on 2026-12-20.
+every corner for version 1, without the DC loop and its sinks. The extraction comes from version
+1's sign-off run and the schematic from `signoff sim signoff/alron.toml ac step noise stab
+--schematic`, both on 2026-12-20. It was not rerun for version 2, whose extracted figures are in
+section 4.
 
 | Corner | BW high (MHz) | BW low (MHz) | Overshoot high (%) | Overshoot low (%) | PM low (deg) | Noise (nA rms) |
 |---|---|---|---|---|---|---|
@@ -375,7 +377,7 @@ Cf and Cx (`doc/failures.md` section 1.9). The transimpedance moves by at most 0
 The peaking testbench runs `alron_fe_chain`, the same subcircuit that `alron_fe_core` uses, with
 `pk` driven from the testbench, and compares the high range with Cp switched on and off. The
 figures below come from `signoff sim signoff/alron.toml peaking --corner CORNER` on 2026-12-20,
-with the pair extracted.
+with version 1's pair extracted. Version 2's sign-off run gives 17.4 % at tt (section 4).
 
 | Corner | -3 dB, pk on (MHz) | -3 dB, pk off (MHz) | Band gained (%) | Overshoot on (%) | Overshoot off (%) |
 |---|---|---|---|---|---|
@@ -394,17 +396,21 @@ The plan's budgets are compared below with the figures of section 4 (extracted p
 
 | Quantity | Budget | Measured |
 |---|---|---|
-| Power at tt (mW) | 11.3 | 10.54 |
-| Zt, high range, tt (dBOhm) | 68.5 | 68.62 |
-| Zt, low range, tt (dBOhm) | 56.0 +/- 0.1 | 56.07 |
-| -3 dB, high range (MHz) | 500 at tt, 400 at ss_hot | 508.0, 391.3 |
-| -3 dB, low range, tt (MHz) | 900 | 1007 |
-| Phase margin (deg) | 75 at tt, 66 at ff_cold | 62.5, 63.6 (low range) |
-| Input noise at ff_hot (nA rms) | 112 | 140.5 |
-| Output offset, 3 sigma (mV) | 27 | 11.6 |
-| Start-up (us) | 5 | 4.50 |
+| Power at tt (mW) | 11.3 | 10.55 |
+| Zt, high range, tt (dBOhm) | 68.5 | 68.60 |
+| Zt, low range, tt (dBOhm) | 56.0 +/- 0.1 | 56.02 |
+| -3 dB, high range (MHz) | 500 at tt, 400 at ss_hot | 503.7, 386.2 |
+| -3 dB, low range, tt (MHz) | 900 | 976.8 |
+| Phase margin (deg) | 75 at tt, 66 at ff_cold | 63.1, 65.3 (low range) |
+| Input noise at ff_hot (nA rms) | 112 | 149.2 |
+| Output offset, 3 sigma (mV) | 27 | 14.1 (loop closed), 11.4 (loop open) |
+| Start-up (us) | 5 | 4.47 |
+| DC loop's corner (kHz) | 5 to 100 | 21.2 to 62.1 |
+| Power added by the DC loop at tt (mW) | at most 0.5 | about 0.02 (10.55 against version 1's 10.54) |
 
-The low range's Zt spans 54.65 to 57.39 dBOhm over the corners and both supply ends, about 2.7 dB
+The noise rose from 140.5 to 149.2 nA at ff_hot with the sinks, mostly the fine sink's own noise
+and the actuator's residue through the 0.75 MHz gate filters. The low range's Zt spans 54.54 to
+57.35 dBOhm over the corners and both supply ends, about 2.8 dB
 of the 3.0 dB window. About 1.75 dB of it lies between the ss and ff corners at their own supplies,
 mostly Rf's process spread, and each corner moves by about 0.5 dB over the supply range
 (`doc/failures.md` section 1.6).
@@ -416,14 +422,14 @@ testbench `pair_op` instantiates the pair itself and reads its labelled inner ne
 the extraction. It derives each drive switch's Rs from the change of V(F) - V(C), or V(M) - V(C),
 for 10 uA of DC photocurrent, which flows wholly through Rf and the switch. Each SF1 sink's margin
 is V(B) less the Vdsat of a copy of the sink held at the same gate and drain voltages, and the
-post-amplifier tail's margin is read from the schematic device. The figures come from the run of
-section 4.
+post-amplifier tail's margin is read from the schematic device. The DC loop is held open here, so
+that the 10 uA flows through Rf. The figures come from the run of section 4.
 
 | Corner | Least margin (mV) | Drive switch Rs (Ohm) |
 |---|---|---|
-| tt | 102.1 | 53.5 |
-| ss_cold | | 145.9 |
-| ss_hot | 64.6 | |
+| tt | 119.1 | 55.1 |
+| ss_cold | | 139.7 |
+| ss_hot | 81.3 | |
 
 The least margin is that of the post-amplifier tail at ss_hot, and the largest Rs that of the
 high range's drive switch at ss_cold. Outside these corners the figures lie between them.
@@ -517,5 +523,8 @@ The items below are not met, and stand in `signoff/pending` or in section 4.
 
 | Item | State |
 |---|---|
-| Zt_low at the crossings of passives against transistors | 54.10 to 57.65 dBOhm, outside the window at all four (`doc/crossings.md`) |
-| Stretch bandwidth of the high range | 381.2 MHz at ss_cold against 450 (stretch, gates nothing) |
+| Zt_low at the crossings of passives against transistors | 54.09 to 57.64 dBOhm, outside the window at all four (`doc/crossings.md`) |
+| The DC loop actuator's G at two crossings | 1.12 mS (ff, 1.62 V, 85 C) and 10.0 mS (ss, res and cap low, -40 C) against its block window of 2 to 8 mS; the chain's loop corner was not run there (`doc/crossings.md` 5.7) |
+| Stretch bandwidth of the high range | 384.2 MHz at ss_cold against 450 (stretch, gates nothing) |
+| Loop-closed offset aim | 3 sigma reaches -14.1 mV against the loop's aim of 10 mV (the specification's limit is 45 mV) |
+| Later work of version 2 | sampled Zt_low, headroom at the one levels, supply rejection and the legacy model set (review rows D1, D3, D4, K1), and the drawn blocks with the model's other views (L1) are not part of this revision |
