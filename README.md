@@ -98,6 +98,9 @@ pending list. CI runs exactly this:
 
     make test
 
+`make test` gives `signoff run` the machine's core count (`-j`, `JOBS` overrides it), since signoff
+otherwise runs two simulations at a time.
+
 `make netlist` builds the netlists from the xschem leaves, `make layout` draws the TIA pair into
 `build/layout/`, and `make model` compiles the Verilog-A model. `make plots` and `make layout-png`
 redraw the datasheet plots. These records run outside CI and write their tables to `build/`:
