@@ -41,8 +41,9 @@ The top cell `alron_fe` has the pins below.
 
 ## 3. Operating Conditions
 
-The front end is specified under the conditions below. The average-light limits are the lesser
-of tt and ss_hot in the overload record of section 9. The other corners were not run for them.
+The front end is specified under the conditions below. The average-light limits are the worst
+corner's of the overload record of section 9, which ran at all five corners in both modes of the
+DC loop.
 
 | Condition | Value |
 |---|---|
@@ -53,8 +54,10 @@ of tt and ss_hot in the overload record of section 9. The other corners were not
 | Data rate | 500 Mb/s, NRZ |
 | Signal, high range | 20 uA peak to peak |
 | Signal, low range | 60 uA peak to peak |
-| Average photocurrent, high range | up to 62.5 uA (77.5 uA at tt) |
-| Average photocurrent, low range | up to 220 uA (275 uA at tt) |
+| Average photocurrent, high range, DC loop closed | up to 1.24 mA (ss_cold; 1.5 mA or more at tt) |
+| Average photocurrent, low range, DC loop closed | up to 1.33 mA (ss_cold; 1.98 mA at tt) |
+| Average photocurrent, high range, DC loop held open | up to 45 uA (ss_cold; 82.5 uA at tt) |
+| Average photocurrent, low range, DC loop held open | up to 150 uA (ss_cold; 300 uA at tt) |
 | `range_hi` | 0 V or `vdd`, edges of 100 ps or slower |
 
 ## 4. Electrical Characteristics
@@ -317,28 +320,52 @@ range in the dark. Every corner decides every bit correctly.
 | ff_cold | 47.1 / 44.6 | 94.7 | 34.3 / 33.0 | 96.1 |
 | ff_hot | 48.2 / 45.7 | 94.9 | 34.1 / 32.8 | 96.2 |
 
-## 9. Overload
+## 9. Overload and Range Change
 
-Average light compresses the chain, because the outputs carry it. `make overload` searches at tt
-and ss_hot for the largest average photocurrent of each range with a PRBS7 of the prbs
-testbench's amplitude on top (20 uA peak to peak in the high range, 60 uA in the low range), by
-bisection with a fixed count of steps (`signoff sim benches/records.toml overload_high
-overload_low --corner tt,ss_hot`, pair extracted, 2026-12-20, 25 min 51 s). The eye counts as
-open when it holds at least 50 % of its own swing and of the swing at the lowest average, where
-the zero bits carry no light, with no bit decided wrongly. The second condition is needed because
-the swing shrinks as the chain saturates while the eye keeps its share of it. At tt in the high
-range 90 uA still gives 63.7 % of a 5.1 mV swing, against 53.8 mV without light.
+9.1 **Overload.** Average light beyond the loop's reach, or any average with the loop held open,
+compresses the chain. `make overload` searches at the five corners for the largest average
+photocurrent of each range with a PRBS7 of the prbs testbench's amplitude on top (20 uA peak to
+peak in the high range, 60 uA in the low range), with the loop closed and held open, by bisection
+with a fixed count of steps (`signoff sim benches/records.toml overload_high_closed
+overload_low_closed overload_high_open overload_low_open --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
+pair extracted, 2026-12-21, 77 min with five runs at a time). Each step starts from the operating
+point at its average, so a closed loop starts settled. The eye counts as open when it holds at
+least 50 % of its own swing and of the swing at the lowest average, where the zero bits carry no
+light, with no bit decided wrongly. The second condition is needed because the swing shrinks as
+the chain saturates while the eye keeps its share of it. "At least" marks a search whose top step
+was still open.
 
-| Corner | Range | Largest average (uA) | Closed at (uA) | Eye (%) | Swing (mV) | Swing, lowest average (mV) | outp zero / one (V) | outn zero / one (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | high | 77.5 | 78.8 | 96.7 | 28.2 | 53.8 | 0.804 / 0.825 | 0.630 / 0.623 |
-| tt | low | 275.0 | 280.0 | 96.9 | 20.6 | 38.2 | 0.790 / 0.804 | 0.639 / 0.633 |
-| ss_hot | high | 62.5 | 63.8 | 93.3 | 34.4 | 61.0 | 0.600 / 0.626 | 0.441 / 0.433 |
-| ss_hot | low | 220.0 | 225.0 | 95.6 | 22.3 | 42.1 | 0.582 / 0.598 | 0.450 / 0.444 |
+| Corner | Range | DC loop | Largest average (uA) | Closed at (uA) | Eye (%) | Swing (mV) | Swing, lowest average (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | high | closed | at least 1500 | | 99.9 | 47.0 | 53.8 |
+| tt | low | closed | 1984 | 2015 | 99.5 | 25.3 | 37.9 |
+| ss_cold | high | closed | 1244 | 1256 | 98.1 | 38.2 | 58.2 |
+| ss_cold | low | closed | 1333 | 1364 | 99.6 | 30.6 | 40.7 |
+| ss_hot | high | closed | 1302 | 1314 | 98.8 | 34.1 | 60.4 |
+| ss_hot | low | closed | 1457 | 1488 | 98.6 | 26.7 | 41.4 |
+| ff_cold | high | closed | at least 1500 | | 99.6 | 41.8 | 47.3 |
+| ff_cold | low | closed | 2635 (search stopped) | 2697 | 99.4 | 19.4 | 34.3 |
+| ff_hot | high | closed | at least 1500 | | 99.9 | 42.2 | 48.3 |
+| ff_hot | low | closed | 2573 (search stopped) | 2635 | 99.2 | 18.7 | 34.0 |
+| tt | high | open | 82.5 | 83.8 | 99.1 | 27.1 | 53.6 |
+| tt | low | open | 300 | 305 | 98.7 | 19.3 | 38.0 |
+| ss_cold | high | open | 45.0 | 46.2 | 95.8 | 35.9 | 57.8 |
+| ss_cold | low | open | 150 | 155 | 97.6 | 22.1 | 40.7 |
+| ss_hot | high | open | 67.5 | 68.8 | 94.9 | 33.3 | 60.5 |
+| ss_hot | low | open | 235 | 240 | 97.8 | 22.9 | 41.7 |
+| ff_cold | high | open | at least 90 | | 99.5 | 27.3 | 47.1 |
+| ff_cold | low | open | at least 350 | | 99.2 | 20.0 | 34.3 |
+| ff_hot | high | open | at least 90 | | 99.7 | 36.8 | 48.2 |
+| ff_hot | low | open | at least 350 | | 99.4 | 27.2 | 34.1 |
 
-At these limits `outp` sits 0.15 to 0.20 V above `outn`, which the limiting amplifier's offset
-loop must remove (section 15). The plan estimated 37 uA and 150 uA, where it took the
-post-amplifier's input range alone. ss_cold and the ff corners were not run.
+The two low-range searches at the ff corners with the loop closed were stopped by signoff's limit
+of 30 minutes a run at their ninth step, because the steps at 3 to 4 mA, beyond the sinks' reach,
+take minutes each. Their figures come from the search logs of that run (eighth step), so the table
+step of `make overload` failed on them. The overload benches now allow 90 minutes. With the loop
+closed the worst corner holds 1.24 mA in the high range and 1.33 mA in the low range, five and 1.3
+times the averages that the loop is specified for. With the loop held open ss_cold sets the limits,
+45 uA and 150 uA, below version 1's figures at tt and ss_hot because ss_cold had not been run
+(review finding D2).
 
 ## 10. Corners
 
