@@ -567,7 +567,7 @@ def overload_table(folder, date, corners=CORNERS):
             value, corner, above = worst[(name, loop)]
             summary.append([name, loop, f"at least {value:.1f}" if above else f"{value:.1f}", corner])
 
-    corner_text = ", ".join(corners)
+    corner_text = ",".join(corners)
     out = [
         "# Average-light limit",
         "",
@@ -619,7 +619,7 @@ def powerup_table(folder, date, corners=CORNERS):
         "# Power-up under light",
         "",
         wrap(f"Figures from `make powerup` (`signoff sim benches/records.toml powerup --corner "
-             f"{', '.join(corners)} --at rh=0,1`), {date}, with {pair_source([folder])}. The supply "
+             f"{','.join(corners)} --at rh=0,1`), {date}, with {pair_source([folder])}. The supply "
              f"and both pins ramp from 0 V in 1 us with 100 uA of DC photocurrent and the DC loop "
              f"closed. The settling time runs from the start of the ramp until `outp - outn` stays "
              f"within {SETTLE_MV:g} mV of its final value, the mean of the last tenth of the run, and "

@@ -367,6 +367,23 @@ times the averages that the loop is specified for. With the loop held open ss_co
 45 uA and 150 uA, below version 1's figures at tt and ss_hot because ss_cold had not been run
 (review finding D2).
 
+9.3 **Power-up under light.** `make powerup` ramps the supply and both pins from 0 V in 1 us
+with 100 uA of DC photocurrent and the loop closed, and runs 400 us with a maximum time step of
+100 ns (`signoff sim benches/records.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+rh=0,1`, pair extracted, 2026-12-21, 1 min 37 s). Settling runs from the start of the ramp until
+`outp - outn` stays within 10 mV of its final value.
+
+| Corner | Settling, high / low range (us) | Final `outp - outn`, high / low (mV) | Largest `outp - outn` on the way, high / low (mV) |
+|---|---|---|---|
+| tt | 23.6 / 44.7 | -2.4 / -0.9 | +217.6 / -119.2 |
+| ss_cold | 29.9 / 49.9 | -0.7 / +0.1 | -158.4 / -123.5 |
+| ss_hot | 28.2 / 48.8 | -1.8 / -0.4 | +209.2 / -133.0 |
+| ff_cold | 19.4 / 39.2 | -3.1 / -1.6 | +211.9 / -97.0 |
+| ff_hot | 17.9 / 42.5 | -7.5 / -2.7 | +239.4 / -103.0 |
+
+The loop settles within 50 us of power-up at every corner, inside the 200 us of section 8, and the
+start-up guard of section 8.3 keeps it out of the latched states on the way.
+
 ## 10. Corners
 
 The corners are listed below. Every row holds at each of them unless section 4 says otherwise.
