@@ -381,8 +381,9 @@ rh=0,1`, pair extracted, 2026-12-21, 1 min 37 s). Settling runs from the start o
 | ff_cold | 19.4 / 39.2 | -3.1 / -1.6 | +211.9 / -97.0 |
 | ff_hot | 17.9 / 42.5 | -7.5 / -2.7 | +239.4 / -103.0 |
 
-The loop settles within 50 us of power-up at every corner, inside the 200 us of section 8, and the
-start-up guard of section 8.3 keeps it out of the latched states on the way.
+The loop settles within 50 us of power-up at every corner, inside the 200 us of section 8, and no
+run ends in either latched state of section 8.3 (every final `outp - outn` lies within 10 mV and
+V(iin) at its normal level).
 
 ## 10. Corners
 
