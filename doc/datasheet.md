@@ -571,5 +571,6 @@ The items below are not met, and stand in `signoff/pending` or in section 4.
 | Zt_low at the crossings of passives against transistors | 54.09 to 57.64 dBOhm, outside the window at all four (`doc/crossings.md`) |
 | The DC loop actuator's G at two crossings | 1.12 mS (ff, 1.62 V, 85 C) and 10.0 mS (ss, res and cap low, -40 C) against its block window of 2 to 8 mS; the chain's loop corner was not run there (`doc/crossings.md` 5.7) |
 | Stretch bandwidth of the high range | 384.2 MHz at ss_cold against 450 (stretch, gates nothing) |
+| The DC loop's negative correction range (I0 x Zt) | 13.4 mV (high) and 10.9 mV (low) at ss_cold and 14.5 mV (low) at ss_hot against 15 mV, 15.6 mV or more at tt and the ff corners (`doc/failures.md` 7.17) |
 | Loop-closed offset aim | 3 sigma reaches -14.1 mV against the loop's aim of 10 mV (the specification's limit is 45 mV) |
 | Later work of version 2 | sampled Zt_low, headroom at the one levels, supply rejection and the legacy model set (review rows D1, D3, D4, K1), and the drawn blocks with the model's other views (L1) are not part of this revision |

@@ -311,3 +311,13 @@ left edge, adding full-width tracks. The sinks and their stubs stay out of the a
 (m3.2), so every stub of a device now uses the same x. A misplaced parenthesis dropped the PMOS
 rows' vertical offset and gave nwell.1 errors.
 
+7.17 **Correction range at the slow corners (open).** The loop corrects a negative offset only by
+lowering the signal's sink from I0 to zero, that is by I0 times Zt. With I0 from the loop's block
+testbench at each locked corner (`signoff sim benches/crossings.toml dcloop`) and Zt from the
+sign-off run, this gives 18.2 and 15.6 mV (high and low range) at tt but 13.4 and 10.9 mV at
+ss_cold and 14.5 mV in the low range at ss_hot, against the 15 mV that the range-change review
+finding V2 asks for. I0 is a copy of the bias current, which falls by 32 % at ss_cold while Rf
+rises by only about 11 %, as a constant-gm bias scales with 1/(mu R^2) rather than 1/R. A larger
+I0, or an I0 taken from a reference that follows Rf, would restore the range at some cost in the
+fine sink's noise (149.2 nA at ff_hot against 160). It is listed in `signoff/pending` and was not
+mended in this revision.
