@@ -256,8 +256,10 @@ row names another run.
        only through its filter, and with the loop off the integrator winds up to a rail.
      - margin, regression on the range change
      - I0 switches with the range (6.8 and 24.6 uA at tt), and the integrator is held at its null
-       while the loop is off.
-     - ``make rangeswitch`` with the loop closed; ``offset`` (loop closed) and ``offset_open``
+       while the loop is off. The negative correction, I0 times Zt, falls to 13.4 and 10.9 mV at
+       ss_cold against 15 mV, which stays open (``doc/failures.md`` 7.17).
+     - ``make rangeswitch`` with the loop closed; ``offset`` (loop closed) and ``offset_open``;
+       open: the correction range at the slow corners
    * - V3
      - An lvt M1 lowers node C by 118 mV at ss_cold and takes node B to 0.07 V, below the SF1
        sink's saturation.
