@@ -73,8 +73,9 @@ so.
      - blocks the range change under light
      - ``alron_rngdrv`` makes before it breaks.
      - the range driver's block testbench ``benches/blocks/rngdrv.sp`` (overlap at each edge, at
-       the corners and crossings); ``make rangeswitch`` at ss_cold with 100 uA (back in 2.3 ns to
-       the low range, datasheet section 8)
+       the corners and crossings); ``make rangeswitch`` at ss_cold with 100 uA (version 1: back in 2.3 ns
+       to the low range; version 2 with the DC loop closed: 236 ns to the low range and 282 ns to
+       the high range, datasheet section 9.2)
    * - R8
      - M1 is biased by RL, so the DC table moves with the corner, and the tail sits near 0.18 V at
        both ss corners.

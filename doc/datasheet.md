@@ -367,6 +367,26 @@ times the averages that the loop is specified for. With the loop held open ss_co
 45 uA and 150 uA, below version 1's figures at tt and ss_hot because ss_cold had not been run
 (review finding D2).
 
+9.2 **Range change.** `make rangeswitch` runs the whole chain at ss_cold with 100 uA of average
+photocurrent and a 60 uA peak-to-peak PRBS7 at 500 Mb/s on top (100 ps edges), with the loop
+closed and settled at the operating point, and changes `range_hi` with a 100 ps edge through the
+fixture's 1 kOhm, once each way (`signoff sim benches/records.toml rangeswitch --corner ss_cold
+--at rh=0,1`, pair extracted, 2026-12-21, 10 min 49 s). Recovery runs from the pin's midpoint
+crossing to the first bit from which the eye holds 90 % of its settled opening with no bit decided
+wrongly. The settled figures come from the fifth PRBS7 period, about 950 ns after the edge. The
+last V(iin) column gives how far the input leaves the band that it covers with data in the old
+range and the new one, where an opened TIA loop would show as a slew.
+
+| Change | Settled eye (%) | Swing (mV) | Recovery (ns) | V(iin) before / settled (V) | Largest excursion (mV) | Beyond both ranges (mV) | outp zero / one (V) | outn zero / one (V) |
+|---|---|---|---|---|---|---|---|---|
+| high to low | 99.4 | 40.3 | 236.0 | 0.842 / 0.846 | +14.3 | +0.0 | 0.509 / 0.531 | 0.532 / 0.514 |
+| low to high | 99.9 | 164.9 | 282.2 | 0.845 / 0.854 | -48.7 | -20.3 | 0.489 / 0.582 | 0.543 / 0.472 |
+
+Both changes recover within 0.3 us, inside the 1 us that review finding V2 asks for. With the loop
+taking the average, the change to the high range now gives an open eye at 100 uA, where version 1
+saturated its TIA and gave none. The input still leaves both ranges' bands by 20.3 mV during the
+change to the high range, the step of the TIA's level that the loop then removes.
+
 9.3 **Power-up under light.** `make powerup` ramps the supply and both pins from 0 V in 1 us
 with 100 uA of DC photocurrent and the loop closed, and runs 400 us with a maximum time step of
 100 ns (`signoff sim benches/records.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
