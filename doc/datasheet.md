@@ -384,8 +384,8 @@ range and the new one, where an opened TIA loop would show as a slew.
 
 Both changes recover within 0.3 us, inside the 1 us that review finding V2 asks for. With the loop
 taking the average, the change to the high range now gives an open eye at 100 uA, where version 1
-saturated its TIA and gave none. The input still leaves both ranges' bands by 20.3 mV during the
-change to the high range, the step of the TIA's level that the loop then removes.
+saturated its TIA and gave none. The input leaves both ranges' bands by 20.3 mV during the change
+to the high range, and the eye recovers all the same. The cause of that excursion was not probed.
 
 9.3 **Power-up under light.** `make powerup` ramps the supply and both pins from 0 V in 1 us
 with 100 uA of DC photocurrent and the loop closed, and runs 400 us with a maximum time step of
