@@ -159,9 +159,11 @@ of the settled one and zero levels (section 15). Section 8 describes the loop.
 
 ## 6. Typical Performance
 
-The plots below come from `make plots`, which runs `signoff sim signoff/alron.toml BENCH --corner
-tt` for the ac, peaking, step, prbs, noise and model testbenches, with the pair extracted, on
-2026-12-20. The dashed curves are the Verilog-A model of section 7, fitted at tt.
+The plots below come from `scripts/plot_response.py`, the plot step of `make plots`, on the outputs
+of `signoff sim signoff/alron.toml BENCH --corner tt` for the ac, peaking, step, prbs, noise and
+model testbenches, with the pair extracted and the DC loop closed, on 2026-12-21. The dashed
+curves are the Verilog-A model of section 7, fitted at tt. The prbs run behind the eye plot used a
+5 ps time step, where CI now uses 20 ps (`doc/failures.md` 4.5).
 
 ![Transimpedance of both ranges with the model, tt](zt_ranges.png)
 
