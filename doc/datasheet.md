@@ -346,9 +346,9 @@ was still open.
 | ss_hot | high | closed | 1302 | 1314 | 98.8 | 34.1 | 60.4 |
 | ss_hot | low | closed | 1457 | 1488 | 98.6 | 26.7 | 41.4 |
 | ff_cold | high | closed | at least 1500 | | 99.6 | 41.8 | 47.3 |
-| ff_cold | low | closed | 2635 (search stopped) | 2697 | 99.4 | 19.4 | 34.3 |
+| ff_cold | low | closed | 2635 | 2666 | 99.4 | 19.4 | 34.3 |
 | ff_hot | high | closed | at least 1500 | | 99.9 | 42.2 | 48.3 |
-| ff_hot | low | closed | 2573 (search stopped) | 2635 | 99.2 | 18.7 | 34.0 |
+| ff_hot | low | closed | 2573 | 2604 | 99.2 | 18.7 | 34.0 |
 | tt | high | open | 82.5 | 83.8 | 99.1 | 27.1 | 53.6 |
 | tt | low | open | 300 | 305 | 98.7 | 19.3 | 38.0 |
 | ss_cold | high | open | 45.0 | 46.2 | 95.8 | 35.9 | 57.8 |
@@ -360,10 +360,12 @@ was still open.
 | ff_hot | high | open | at least 90 | | 99.7 | 36.8 | 48.2 |
 | ff_hot | low | open | at least 350 | | 99.4 | 27.2 | 34.1 |
 
-The two low-range searches at the ff corners with the loop closed were stopped by signoff's limit
-of 30 minutes a run at their ninth step, because the steps at 3 to 4 mA, beyond the sinks' reach,
-take minutes each. Their figures come from the search logs of that run (eighth step), so the table
-step of `make overload` failed on them. The overload benches now allow 90 minutes. With the loop
+The two low-range searches at the ff corners with the loop closed were stopped in that run by
+signoff's limit of 30 minutes a run at their ninth step, because the steps at 3 to 4 mA, beyond
+the sinks' reach, take minutes each. The closed-loop overload benches now allow 90 minutes, and
+these two searches were run again alone (`signoff sim benches/records.toml overload_low_closed
+--corner ff_cold` and `--corner ff_hot`, 2026-12-21, 15 min 51 s and 15 min 37 s). Their rows
+above come from those runs, and `scripts/records.py overload-table` then gave the whole table. With the loop
 closed the worst corner holds 1.24 mA in the high range and 1.33 mA in the low range, five and 1.3
 times the averages that the loop is specified for. With the loop held open ss_cold sets the limits,
 45 uA and 150 uA, below version 1's figures at tt and ss_hot because ss_cold had not been run
