@@ -66,7 +66,9 @@ so.
      - Bits are decided at the midpoint of the settled one and zero levels of the same run. The
        datasheet states that the limiting amplifier must remove the average.
      - the prbs post script and its tests (an offset that fools a zero slicer); ``make overload``
-       (62.5 uA high and 220 uA low at ss_hot, datasheet section 9)
+       (version 1: 62.5 uA high and 220 uA low at ss_hot; version 2 at five corners, with the DC
+       loop held open 45 uA and 150 uA at ss_cold, and closed 1.24 and 1.33 mA, datasheet section
+       9.1)
    * - R7
      - At ss_cold a falling ``range_hi`` turns off the old range's PMOS first, so the loop opens
        for about 2 ns and 100 uA of light slews the input by 0.5 V.
