@@ -273,3 +273,6 @@ C {capa.sym} 420 3000 0 0 {name=Cw12 m=1 value=2f}
 C {lab_pin.sym} 420 2970 0 1 {name=l156 lab=i1}
 C {lab_pin.sym} 420 3030 0 1 {name=l157 lab=vss}
 T {wire estimate} 430 3040 0 0 0.2 0.2 {}
+T {second RS unit in parallel with RS1} 900 40 0 0 0.2 0.2 {}
+T {PMOS half of the fine-gate switch, lvt at L 0.35 for the 0.8 V gate at ss_cold} 480 1960 0 0 0.2 0.2 {}
+T {PMOS half of the held-gate switch, as MF1P} 1320 1960 0 0 0.2 0.2 {}

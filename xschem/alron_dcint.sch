@@ -341,3 +341,9 @@ C {capa.sym} 420 3660 0 0 {name=Cw17 m=1 value=1f}
 C {lab_pin.sym} 420 3630 0 1 {name=l199 lab=us2}
 C {lab_pin.sym} 420 3690 0 1 {name=l200 lab=vss}
 T {wire estimate} 430 3700 0 0 0.2 0.2 {}
+T {PMOS half of the pin inverter, twice MBN1 for equal edges} 480 40 0 0 0.2 0.2 {}
+T {PMOS half of the output inverter, twice MBN2} 1320 40 0 0 0.2 0.2 {}
+T {diode of the in_d side, long like MGPS} 1320 260 0 0 0.2 0.2 {}
+T {cascode of the in_s side, as MGQD} 1320 480 0 0 0.2 0.2 {}
+T {switches the overload pump on with flag_hi, minimum size} 60 700 0 0 0.2 0.2 {}
+T {pump mirror diode, the size of MUO} 1740 700 0 0 0.2 0.2 {}

@@ -269,7 +269,9 @@ that current, each 1:14, drive the fine sink up to about 40 uA and the coarse si
 sinks sit at each TIA input inside the pair (fine W 2 um L 2 um, coarse W 6 um L 0.15 um), and
 every sink gate is filtered by 110 kOhm and 1.9 pF (0.75 MHz), so the actuator's noise does not
 reach the input. The dummy's fine sink carries the null current I0 (6.8 uA in the high range and
-24.6 uA in the low range at tt, switched with the range so that I0 Rf stays nearly constant), and
+24.6 uA in the low range at tt, from the loop's block testbench, `signoff sim
+benches/crossings.toml dcloop --corner tt`, schematic, 2026-12-21), switched with the range so
+that I0 Rf stays nearly constant, and
 its coarse sink is held off, so both inputs carry the same capacitance. The integrator's output is
 single-ended, so it contains no common-mode loop.
 
@@ -548,9 +550,11 @@ range then falls to 0.60 to 0.62 and the row `model_q_high` catches it. The layo
 The TIA pair is drawn by `layout/alron_tia_pair.tcl` with the kit's Magic generators, in
 15,524 um², the DC loop's sinks included. The fine and coarse sinks sit along the top of the
 feedback resistor row, mirrored about the pair's axis with dummies on their outer sides, and rise
-onto each input node by 2 um m3 stubs. An ac probe of each input node on the extraction gives
-7.9 fF added at tt and 8.2 fF at ss_cold against the pair without sinks, about 5 fF of it in the
-devices. An interdigitated fine pair measured 9.2 and 9.7 fF, because the dummy's input track
+onto each input node by 2 um m3 stubs. An ac probe of each input node (1 A ac into the node with
+the M1 gate held, C from the admittance at 10 MHz), run through `signoff sim` on the extraction of
+this layout and of the layout without sinks, gives 7.9 fF added at tt and 8.2 fF at ss_cold, about
+5 fF of it in the devices (2026-12-21). The probe deck and its configuration are not kept in the
+repository. An interdigitated fine pair measured 9.2 and 9.7 fF, because the dummy's input track
 then runs beside the signal's, so the mirrored placement was kept. `signoff run
 signoff/alron_tia_pair.toml` finds no DRC error and an LVS match.
 

@@ -188,6 +188,17 @@ because `tran 5p` caps ngspice's time step at 5 ps. With `tran 20p` the edges of
 five steps or more, the eye at tt moved from 99.77 to 99.80 % and the swing by 0.02 mV, and the
 prbs testbench takes 115 s alone.
 
+4.6 **Ramp deck without the corner's supply.** The first `startup_ramps.sp` ramped to its own
+parameter of 1.62 or 1.98 V, and `signoff sim` refused the whole run because the deck never used
+`{vdd}`. The ramp now ends at `{vdd}`, and the row `startup_ramps` sets both supply ends with
+`at = {vdd = [1.62, 1.98]}`.
+
+4.7 **Loop gain with no crossing.** With the planted fault of swapped integrator inputs, the loop
+gain at ss_cold never fell through unity in one of the four cases, so the measure found nothing and
+the whole run gave no value, which is no clear catch. `dcloop_stab.sp` now presets a phase that
+reads as -179 deg of margin and lists those measures as may fail, so such a loop fails the row
+with a figure (-179 to -33 deg at ss_cold on the schematic, 2026-12-21).
+
 ## 5. Model
 
 5.1 **Biquad and zero alone.** The first fit gave each range's TIA response two poles and one
@@ -241,6 +252,12 @@ swing only. At tt in the high range 90 uA passed with 63.7 % of a 5.1 mV swing, 
 without light, because the swing shrinks as the chain saturates. The search now also needs 50 %
 of the swing at the lowest average, which sets every limit of the record.
 
+
+6.3 **Overload searches stopped by the run limit.** In `make overload` of 2026-12-21 the
+low-range searches with the loop closed at ff_cold and ff_hot stopped at their ninth step, because
+signoff ends a run after 30 minutes and the steps at 3 to 4 mA, beyond the sinks' reach, take
+minutes each. The table step then failed on them, as it must. The closed-loop overload benches
+now allow 90 minutes, and the two searches run again alone took 15 min 51 s and 15 min 37 s.
 ## 7. DC loop
 
 Entries 7.1 to 7.11 come from `signoff sim signoff/alron.toml BENCH --schematic` on the loop's
