@@ -7,9 +7,10 @@ vsup  vdd 0 {vdd}
 vrng  rng 0 {rh*vdd}
 rrng  rng range_hi 1k
 
-* DC loop pin, closed unless a testbench sets lp=0
-.param lp=1
-vloop lpin 0 {lp*vdd}
+* DC loop pin, closed unless a testbench sets lp=0; lp_to and t_lp give
+* a testbench one change of mode, with a 10 ns edge
+.param lp=1 lp_to=1 t_lp=1
+vloop lpin 0 pwl(0 {lp*vdd} {t_lp} {lp*vdd} {t_lp + 10n} {lp_to*vdd})
 rloop lpin dc_loop_on 1k
 
 * photodiode bench model, cathode held at vdd

@@ -212,7 +212,8 @@ def parse_args(argv):
     eye.add_argument("--skip", type=int, default=8)
     eye.add_argument("--polarity", choices=["+", "-"], default="+")
     eye.add_argument("--against", action="append", default=[], metavar="NAME=REFERENCE",
-                     help="also give the opening of run NAME over the swing of run REFERENCE")
+                     help="give the opening of run NAME over the swing of run REFERENCE; "
+                          "NAME's errors then count in against_errors, not in errors")
     eye.add_argument("runs", nargs="+", metavar="NAME=FILE")
     return parser.parse_args(argv)
 
@@ -266,12 +267,17 @@ def run_eye(args):
         print(f"eye_{name}_pct = {eye:.3f}")
         print(f"swing_{name}_mv = {1000 * swing:.3f}")
         print(f"delay_{name}_ns = {delay:.3f}")
-    print(f"errors = {sum(result[0] for result in results)}")
-    print(f"eye_min_pct = {min(result[1] for result in results):.3f}")
+
+    # A run held against another counts apart from the runs it is held to
+    compared = {name for name, _ in pairs}
+    own = [result for name, result in zip(names, results) if name not in compared]
+    print(f"errors = {sum(result[0] for result in own)}")
+    print(f"eye_min_pct = {min(result[1] for result in own):.3f}")
 
     # Opening under light over the swing in the dark
     if pairs:
         by_name = dict(zip(names, results))
+        print(f"against_errors = {sum(by_name[name][0] for name, _ in pairs)}")
         ratios = []
         for name, reference in pairs:
             _, eye, swing, _ = by_name[name]

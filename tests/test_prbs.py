@@ -283,6 +283,7 @@ def test_opening_against_dark_swing(tmp_path, stim, scales):
     assert figures["eye_low_lit_of_low_pct"] == pytest.approx(100 * scales[1], abs=0.05)
     assert figures["eye_against_min_pct"] == pytest.approx(100 * min(scales), abs=0.05)
     assert figures["errors"] == 0
+    assert figures["against_errors"] == 0
 
 
 def test_inverted_light_run_against_dark(tmp_path, stim):
@@ -294,6 +295,23 @@ def test_inverted_light_run_against_dark(tmp_path, stim):
     assert figures["errors_lit"] == DECIDED
     assert figures["eye_lit_of_dark_pct"] == pytest.approx(-100, abs=0.01)
     assert figures["eye_against_min_pct"] < 0
+    assert figures["against_errors"] == DECIDED
+    assert figures["errors"] == 0
+    assert figures["eye_min_pct"] == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("inverted", ["dark", "lit"])
+def test_errors_of_runs_against_others_count_apart(tmp_path, stim, inverted):
+    # Errors and the smallest eye of the dark runs leave out the runs held against them
+    times, values = ideal(stim, 0.5)
+    waves = {"dark": values, "lit": values}
+    waves[inverted] = ONE + ZERO - values
+    runs = [(name, write_wrdata(tmp_path / f"{name}.txt", times, wave)) for name, wave in waves.items()]
+    figures = measure(*runs, against=["lit=dark"])
+
+    assert figures["errors"] == (DECIDED if inverted == "dark" else 0)
+    assert figures["against_errors"] == (DECIDED if inverted == "lit" else 0)
+    assert figures["eye_min_pct"] == pytest.approx(-100 if inverted == "dark" else 100, abs=0.01)
 
 
 @pytest.mark.parametrize("pair", ["lit=absent", "absent=dark", "lit=lit", "lit"])
