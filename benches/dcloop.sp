@@ -15,7 +15,7 @@ xcore iin iin in_d in_d range_hi dc_loop_on vint_o vint_i outp outn vdd 0 alron_
 * reads as -179 deg of margin. With closed=0 the actuator input is forced
 * to vforce instead, for the correction range.
 vinj  vint_x vint_o dc 0 ac {vloop}
-bfrc  vint_i 0 v = {closed} * v(vint_x) + {1 - closed} * {vforce}
+bfrc  vint_i 0 v = closed * v(vint_x) + (1 - closed) * vforce
 
 .control
 set num_threads=1
