@@ -7,6 +7,7 @@
 # ----------------------------------------------------------------------------
 # W and L in um. Units is the number of separate instances per TIA; each
 # takes nf/units fingers. Resistor W picks the fixed-width generator.
+# The degeneration of each fine sink is RDA, RDB and the switch MDB.
 
 set sizes {
     m1     sky130_fd_pr__nfet_01v8         61      0.2    8    2
@@ -24,22 +25,26 @@ set sizes {
     tfn    sky130_fd_pr__nfet_01v8_lvt     5       0.15   1    1
     tmp    sky130_fd_pr__pfet_01v8_lvt     20      0.35   2    1
     tmn    sky130_fd_pr__nfet_01v8_lvt     5       0.15   1    1
-    rl     sky130_fd_pr__res_high_po_2p85  2.85    11     1    1
-    rfl    sky130_fd_pr__res_high_po_0p69  0.69    0.68   1    1
-    rfx    sky130_fd_pr__res_high_po_1p41  1.41    10     1    1
+    rl     sky130_fd_pr__res_high_po       2.85    11     1    1
+    rfl    sky130_fd_pr__res_high_po       0.69    0.68   1    1
+    rfx    sky130_fd_pr__res_high_po       1.41    10     1    1
     cp     sky130_fd_pr__cap_mim_m3_1      16      16     1    1
     cf     sky130_fd_pr__cap_mim_m3_1      8.25    8.25   1    1
     cx     sky130_fd_pr__cap_mim_m3_1      2.5     2.5    1    1
     crep   sky130_fd_pr__cap_mim_m3_1      10      10     1    1
     fine   sky130_fd_pr__nfet_01v8         2       2      1    1
     coarse sky130_fd_pr__nfet_01v8         6       0.15   2    1
+    rda    sky130_fd_pr__res_high_po       0.35    8      1    1
+    rdb    sky130_fd_pr__res_high_po       0.35    27     1    1
+    mdb    sky130_fd_pr__nfet_01v8         1       0.15   1    1
 }
 
 # ----------------------------------------------------------------------------
 # Connections of one TIA
 # ----------------------------------------------------------------------------
-# MOS: drain gate source body. Resistor: top end, bottom end. MIM: top
-# plate, bottom plate. Names resolve per TIA (a -> xsig_a, in -> in_s).
+# MOS: drain gate source body. Resistor: top end, bottom end, or for one
+# lying down, the end nearer the axis first. MIM: top plate, bottom plate.
+# Names resolve per TIA (a -> xsig_a, in -> in_s, fs -> fs_s).
 
 set terminals {
     m1    {a g vss vss}
@@ -64,19 +69,33 @@ set terminals {
     cf    {in m}
     cx    {m f}
     crep  {in vss}
-    fine   {in gf vss vss}
+    fine   {in gf fs vss}
     coarse {in gc vss vss}
+    rda    {fs fm}
+    rdb    {fm vss}
+    mdb    {fm lo vss vss}
 }
 
 set globals {vdd vss nb pb pk hi hi_b lo lo_b}
 set ports   {in g out gf gc}
+
+# Nets of the pair's own level, named by side like its ports
+set sided   {fs fm}
 
 # The dummy TIA's coarse sink is held off, so its gate net is vss.
 set held    {gc}
 
 # The DC loop sinks take their gates from below, clear of the drains that
 # rise to the input tracks.
-set gates_below {fine coarse}
+set gates_below {fine coarse mdb}
+
+# The fine sinks turn their sources to the axis, where RDA stands, so that
+# fs stays on the far side of the sink from its drain.
+set sources_inward {fine}
+
+# Foot of RDA: RDB lies along the bottom of the row from below RDA's lower
+# end outward, and MDB sits under RDB's inner end.
+set foot {rda rdb mdb}
 
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top
@@ -94,6 +113,9 @@ set gates_below {fine coarse}
 # their drains rise straight to the input tracks, so the inputs gain no
 # track of their own. The fine sinks are mirrored about the axis like the
 # rest of the pair; an interleaved pair would bring in_d 9 um along in_s.
+# Their degeneration stays in the same row. fs runs in m1 over each fine
+# sink to RDA beside it, RDB and MDB lie below, and MDB's gate takes lo
+# from the channel below.
 
 set plan {
     channel  {g}
@@ -102,8 +124,8 @@ set plan {
     row      mirror      {tap mpl}  {a vdd}
     channel  {pb a pk nb}
     row      mirror      {sf1 sink pkon}  {vdd b vss cpb}
-    channel  {a pk nb gf gc m f vss}
-    row      interleave  {coarse:s tap fine:x fine:s 1.0 rfl:x rfl:s rfl:d rfx:s rfx:d rl:s rl:d rl:x 1.0 fine:d fine:x tap coarse:d}  {vss}
+    channel  {a pk nb lo gf gc m f vss}
+    row      interleave  {coarse:s tap fine:x fine:s 1.0 rda:s 1.0 rfl:x rfl:s rfl:d rfx:s rfx:d rl:s rl:d rl:x 1.0 rda:d 1.0 fine:d fine:x tap coarse:d}  {vss}
     channel  {in m f vdd vss b cpb}
     row      mirror      {cp cf cx crep:d}  {}
     channel  {hi lo}
@@ -126,6 +148,7 @@ set axis_gap      3.0
 set cap_axis_gap  12.0
 set row_gap       1.0
 set tap_width     0.77
+set foot_gap      1.0
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -227,10 +250,10 @@ proc centres {layers names {tall 0}} {
 # ----------------------------------------------------------------------------
 
 proc net_name {net side} {
-    global globals ports held
+    global globals ports held sided
     if {$side eq "x" || $net in $globals} { return [expr {$side eq "x" ? "vss" : $net}] }
     if {$side eq "d" && $net in $held} { return vss }
-    if {$net in $ports} { return ${net}_$side }
+    if {$net in $ports || $net in $sided} { return ${net}_$side }
     return [expr {$side eq "s" ? "xsig_$net" : "xdum_$net"}]
 }
 
@@ -294,9 +317,9 @@ proc mos_cell {model w l nf guard low} {
     return $cells($key)
 }
 
-proc place {cell x y name} {
+proc place {cell x y name {turn 0}} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell $cell child 0 0
+    getcell $cell $turn child 0 0
     identify $name
 }
 
@@ -306,7 +329,8 @@ proc place {cell x y name} {
 # holds it, from the side facing the axis if the device has one finger. The
 # gates of such a device leave by the other channel from its outer end; if a
 # gate stub has to cross the device, every stub steps out past that end.
-proc draw_mos {info x y nets tracks above below name} {
+# A strip whose net is in neither channel is returned for local wiring.
+proc draw_mos {info x y nets tracks above below name inward} {
     lassign $info cell layers ext
     lassign $nets drain gate source body
     place $cell $x $y $name
@@ -314,7 +338,15 @@ proc draw_mos {info x y nets tracks above below name} {
     set strips [centres $layers {ndiffc pdiffc}]
     set dummy [expr {$gate eq "vss" && $drain eq "vss"}]
     set climb ""
-    set swap [expr {[llength $strips] == 2 && $x > 0 && ![dict exists $tracks $drain]}]
+    set loose {}
+    set high -1e9
+
+    # half a track, the m2 gap and half a via pad
+    set heights [dict values $tracks]
+    set top_clear [expr {[tcl::mathfunc::max -1e9 {*}$heights] + 0.53}]
+    set bottom_clear [expr {[tcl::mathfunc::min 1e9 {*}$heights] - 0.53}]
+
+    set swap [expr {[llength $strips] == 2 && ($x > 0) != $inward && ![dict exists $tracks $drain]}]
     set index 0
     foreach strip $strips {
         set net [expr {($index + $swap) % 2 == 0 ? $source : $drain}]
@@ -323,6 +355,8 @@ proc draw_mos {info x y nets tracks above below name} {
         if {[dict exists $tracks $net]} {
             via 1 $sx [dict get $tracks $net]
             pin $net $sx [dict get $tracks $net]
+        } elseif {![dict exists $above $net] && ![dict exists $below $net]} {
+            lappend loose [list $net $sx [expr {$y + [lindex $strip 5]}]]
         } else {
             set climb [expr {[dict exists $below $net] ? "down" : "up"}]
             if {$climb eq "down"} {
@@ -331,6 +365,12 @@ proc draw_mos {info x y nets tracks above below name} {
             } else {
                 set vy [expr {$y + [lindex $strip 5] - 0.35}]
                 set ty [dict get $above $net]
+                # a short strip lifts its via clear of the row's tracks
+                if {$vy < $top_clear} {
+                    vwire metal1 $sx [expr {$y + [lindex $strip 5]}] $top_clear 0.23
+                    set vy $top_clear
+                }
+                set high [expr {max($high, $vy + 0.16)}]
             }
             via 1 $sx $vy
             via 2 $sx $vy
@@ -338,8 +378,10 @@ proc draw_mos {info x y nets tracks above below name} {
             via 2 $sx $ty
             pin $net $sx $ty
         }
+        set high [expr {max($high, $y + [lindex $strip 5] + 0.06)}]
         incr index
     }
+    set loose [lmap strip $loose { linsert $strip end $high }]
 
     set ring [centres $layers {psubdiffcont nsubdiffcont} 1]
     foreach side [list [lindex $ring 0] [lindex $ring end]] {
@@ -368,7 +410,7 @@ proc draw_mos {info x y nets tracks above below name} {
             set sy [expr {$sign > 0 ? $sy2 - 0.2 : $sy1 + 0.2}]
             rect metal1 [expr {$x + $sx1}] [expr {$y + $sy}] [expr {$x + $sx2}] [expr {$y + $py + $sign * 0.115}]
         }
-        return
+        return {}
     }
 
     set outer [expr {$x + ($x < 0 ? [lindex $strips 0 0] : [lindex $strips end 0])}]
@@ -390,6 +432,12 @@ proc draw_mos {info x y nets tracks above below name} {
         rect metal1 [expr {min($x + [lindex $first 0] - 0.145, $gx - 0.16)}] [expr {$py - 0.115}] \
             [expr {max($x + [lindex $last 0] + 0.145, $gx + 0.16)}] [expr {$py + 0.115}]
         set gy [expr {$py + $sign * 0.045}]
+        # a short device moves its gate via clear of the row's tracks
+        set clear [expr {$sign > 0 ? $top_clear : $bottom_clear}]
+        if {$sign * ($clear - $gy) > 0} {
+            vwire metal1 $gx $py $clear 0.32
+            set gy $clear
+        }
         via 1 $gx $gy
         via 2 $gx $gy
         set ty [dict get $channel $gate]
@@ -397,10 +445,12 @@ proc draw_mos {info x y nets tracks above below name} {
         via 2 $gx $ty
         pin $gate $gx $ty
     }
+    return $loose
 }
 
-proc res_cell {model l} {
+proc res_cell {model w l} {
     global cells
+    set model ${model}_[string map {. p} [format %.2f $w]]
     set key [list $model $l]
     if {![info exists cells($key)]} {
         set cell [make_cell $model l $l guard 0]
@@ -410,19 +460,49 @@ proc res_cell {model l} {
     return $cells($key)
 }
 
-proc draw_res {info x y nets above below name} {
+# An end goes to its net's track in the row if there is one, else to the
+# channel on its side. An end with neither is returned for local wiring.
+proc draw_res {info x y nets tracks above below name} {
     lassign $info cell layers ext
     place $cell $x $y $name
+    set loose [dict create]
     set ends [lsort -real -index 1 [centres $layers xpolycontact]]
     foreach end [list [lindex $ends end] [lindex $ends 0]] net [list [lindex $nets 0] [lindex $nets 1]] \
         channel [list $above $below] {
         set ex [expr {$x + [lindex $end 0]}]
         set ey [expr {$y + [lindex $end 1]}]
-        set ty [dict get $channel $net]
+        if {[dict exists $tracks $net]} {
+            set ty [dict get $tracks $net]
+        } elseif {[dict exists $channel $net]} {
+            set ty [dict get $channel $net]
+        } else {
+            dict set loose $net [list $ex $ey]
+            continue
+        }
         vwire metal1 $ex $ey $ty 0.32
         via 1 $ex $ty
         pin $net $ex $ty
     }
+    return $loose
+}
+
+# Strips of one net with no track join a resistor end of that net by an m1
+# comb over the top of their device, clear of the vias of the drains.
+proc draw_comb {strips end} {
+    set high -1e9
+    foreach strip $strips { set high [expr {max($high, [lindex $strip 2])}] }
+    set bar [expr {$high + 0.255}]
+    set xs {}
+    foreach strip $strips {
+        lassign $strip sx sy
+        vwire metal1 $sx [expr {$sy - 0.2}] [expr {$bar + 0.115}] 0.23
+        lappend xs $sx
+    }
+    lassign $end ex ey
+    lappend xs $ex
+    rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$bar - 0.115}] \
+        [tcl::mathfunc::max {*}$xs] [expr {$bar + 0.115}]
+    vwire metal1 $ex $ey [expr {$bar + 0.115}] 0.25
 }
 
 proc cap_cell {model w l} {
@@ -466,6 +546,116 @@ proc draw_cap {info x y nets below name} {
 }
 
 # ----------------------------------------------------------------------------
+# Foot of RDA
+# ----------------------------------------------------------------------------
+# RDB is turned by 90 degrees, which takes a cell point (x, y) to (y, -x).
+# Its inner end lies level with RDA's lower end, so one m1 bar joins them,
+# unless MDB needs more room below. MDB's drains join RDA's lower end and
+# its sources drop to vss, each group by an m2 bar across the strips, and
+# its gates drop to lo in m3 past its outer end.
+proc draw_foot {side lower bottom below} {
+    global foot foot_gap serial
+    lassign $lower ax ay
+    set out [expr {$ax < 0 ? -1 : 1}]
+    set label [expr {$side eq "s" ? "xsig" : "xdum"}]
+    lassign $foot standing lying switch
+    lassign [device_nets $lying $side] fm vss
+    lassign [device_nets $switch $side] - gate source
+    set clear [expr {[lindex [unit_info $standing] 2 2] + $foot_gap}]
+
+    # room for MDB under RDB
+    lassign [unit_info $lying] rcell rlayers rext
+    lassign $rext rx1 ry1 rx2 ry2
+    lassign [unit_info $switch] mcell mlayers mext
+    lassign $mext mx1 my1 mx2 my2
+    set room [expr {($my2 - $my1) + 0.3 + $foot_gap + ($rx2 - $rx1) / 2.0}]
+    set yb [expr {max($ay, $bottom + $room)}]
+
+    # RDB
+    set inner [expr {$ax + $out * $clear}]
+    set px [expr {$inner - ($out < 0 ? $ry2 : $ry1)}]
+    set py [expr {$yb + ($rx1 + $rx2) / 2.0}]
+    place $rcell $px $py ${label}_${lying}_[incr serial(${label}_$lying)] 90
+    set ends {}
+    foreach end [centres $rlayers xpolycontact] {
+        lassign $end cx cy
+        lappend ends [list [expr {$px + $cy}] [expr {$py - $cx}]]
+    }
+    set ends [lsort -real -index 0 $ends]
+    if {$out < 0} { set ends [lreverse $ends] }
+    lassign $ends near far
+
+    # inner end to RDA, outer end to vss
+    rect metal1 [lindex $near 0] [expr {$yb - 0.125}] $ax [expr {$yb + 0.125}]
+    vwire metal1 $ax $yb $ay 0.25
+    box values [grid $ax] [grid $yb] [grid $ax] [grid $yb]
+    label $fm c metal1
+
+    lassign $far fx fy
+    set ty [dict get $below $vss]
+    vwire metal1 $fx $fy $ty 0.32
+    via 1 $fx $ty
+    pin $vss $fx $ty
+
+    # MDB
+    set mx [expr {$ax + $out * $clear - ($out < 0 ? $mx2 : $mx1)}]
+    set my [expr {$yb - ($rx2 - $rx1) / 2.0 - $foot_gap - $my2}]
+    place $mcell $mx $my ${label}_${switch}_[incr serial(${label}_$switch)]
+    set strips [centres $mlayers ndiffc]
+    if {$out > 0} { set strips [lreverse $strips] }
+    set outer [expr {$mx + [lindex $strips 0 0]}]
+    set yd [expr {$my + [lindex $strips 0 5] - 0.2}]
+    set ys [expr {$my + [lindex $strips 0 3] + 0.2}]
+    set drains {}
+    set sources {}
+    foreach strip $strips {
+        set sx [expr {$mx + [lindex $strip 0]}]
+        if {[llength $sources] > [llength $drains]} {
+            lappend drains $sx
+            via 1 $sx $yd
+        } else {
+            lappend sources $sx
+            via 1 $sx $ys
+        }
+    }
+
+    # drains to RDA's lower end
+    rect metal2 [lindex $drains 0] [expr {$yd - 0.14}] $ax [expr {$yd + 0.14}]
+    via 1 $ax $yd
+    vwire metal1 $ax $yd $ay 0.25
+
+    # sources to vss
+    set vx [expr {$outer + $out * 1.1}]
+    rect metal2 [lindex $sources end] [expr {$ys - 0.14}] $vx [expr {$ys + 0.14}]
+    via 1 $vx $ys
+    set ty [dict get $below $source]
+    vwire metal1 $vx $ys $ty 0.32
+    via 1 $vx $ty
+    pin $source $vx $ty
+
+    # gates to lo, past the outer end
+    set gx [expr {$outer + $out * 0.55}]
+    set gys {}
+    foreach pad [centres $mlayers polycont] {
+        lassign $pad px py
+        set py [expr {$my + $py}]
+        set sign [expr {$py > $my ? 1 : -1}]
+        set px [expr {$mx + $px}]
+        rect metal1 [expr {min($px - 0.145 * $out, $gx)}] [expr {$py - 0.115}] \
+            [expr {max($px - 0.145 * $out, $gx)}] [expr {$py + 0.115}]
+        lappend gys [expr {$py + $sign * 0.045}]
+    }
+    foreach gy [lsort -unique -real $gys] {
+        via 1 $gx $gy
+        via 2 $gx $gy
+    }
+    set ty [dict get $below $gate]
+    vwire metal3 $gx [tcl::mathfunc::max {*}$gys] $ty
+    via 2 $gx $ty
+    pin $gate $gx $ty
+}
+
+# ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
 
@@ -477,7 +667,7 @@ proc unit_info {name} {
     lassign [size_of $name] model w l nf units
     set unit_nf [expr {$nf / $units}]
     set finger_w [expr {double($w) / $nf}]
-    if {[string match *res* $model]} { return [res_cell $model $l] }
+    if {[string match *res* $model]} { return [res_cell $model $w $l] }
     if {[string match *cap* $model]} { return [cap_cell $model $w $l] }
     set guard [expr {$name ni $tapped && ![string match *pfet* $model]}]
     return [mos_cell $model $finger_w $l $unit_nf $guard [expr {$name in $gates_below}]]
@@ -586,6 +776,7 @@ while {[llength $tokens]} {
         set tokens [lrange $tokens 4 end]
     }
 }
+if {[lindex $foot 0] in $tapped} { lappend tapped {*}[lrange $foot 1 end] }
 
 set y 0.0
 set count [llength $entries]
@@ -651,6 +842,8 @@ for {set i 0} {$i < $count} {incr i} {
 
 foreach i [lsort -integer [array names rows]] {
     lassign $rows($i) kind sequence centre height tracks above below band_centre band
+    set loose_strips [dict create]
+    set loose_ends [dict create]
     set up   [expr {$above >= 0 ? $channel($above) : {}}]
     set down [expr {$below >= 0 ? $channel($below) : {}}]
 
@@ -741,12 +934,27 @@ foreach i [lsort -integer [array names rows]] {
         lassign [lindex $info 2] ex1 ey1 ex2 ey2
         set py [expr {([string match *fet* $model] ? $band_centre : $centre) - ($ey1 + $ey2) / 2.0}]
         if {[string match *res* $model]} {
-            draw_res $info $px $py $nets $up $down ${label}_$suffix
+            set ends [draw_res $info $px $py $nets $tracks $up $down ${label}_$suffix]
+            if {$name eq [lindex $foot 0]} {
+                set lower [lindex $nets 1]
+                draw_foot $side [dict get $ends $lower] [expr {$centre - $height / 2.0}] $down
+                dict unset ends $lower
+            }
+            set loose_ends [dict merge $loose_ends $ends]
         } elseif {[string match *cap* $model]} {
             draw_cap $info $px $py $nets $down ${label}_$suffix
         } else {
-            draw_mos $info $px $py $nets $tracks $up $down ${label}_$suffix
+            set strips [draw_mos $info $px $py $nets $tracks $up $down ${label}_$suffix \
+                [expr {$name in $sources_inward}]]
+            foreach strip $strips {
+                dict lappend loose_strips [lindex $strip 0] [lrange $strip 1 end]
+            }
         }
+    }
+
+    # loose strips to their resistor ends
+    dict for {net strips} $loose_strips {
+        draw_comb $strips [dict get $loose_ends $net]
     }
 }
 
@@ -783,7 +991,12 @@ proc mean {values} {
 }
 
 set half [expr {$track_width / 2.0}]
-foreach net [lsort [dict keys $pins]] {
+# lo, a static control, takes its spines after vdd, so that pb and vdd keep
+# the axis lane through the capacitor row and lo's long spines run beside
+# vss at the edges rather than beside m.
+set order [lsearch -all -inline -not -exact [lsort [dict keys $pins]] lo]
+set order [linsert $order [expr {[lsearch -exact $order vdd] + 1}] lo]
+foreach net $order {
     set points [dict get $pins $net]
     set rows_of_net [dict create]
     foreach point $points {
