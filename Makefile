@@ -133,7 +133,7 @@ crossings: netlist
 	  corner=$${case%_1v62}; supply=""; \
 	  [ "$$corner" = "$$case" ] || supply="--at vdd=1.62"; \
 	  echo "crossings: $$case"; \
-	  signoff sim $(CROSSINGS) bias rngdrv tia_pair dcloop --corner $$corner $$supply -j 3 \
+	  signoff sim $(CROSSINGS) bias rngdrv tia_pair dcint dcact --corner $$corner $$supply -j 3 \
 	    --out $(CROSS_DIR)/$$case/blocks >$(CROSS_DIR)/logs/$$case.blocks.log 2>&1 || true; \
 	  level=$$($(PYTHON) scripts/crossings.py level $(CROSS_DIR)/$$case/blocks) || exit 1; \
 	  signoff sim $(CROSSINGS) postamp reflpf --corner $$corner $$supply --at vin_dc=$$level -j 3 \

@@ -9,10 +9,15 @@ xbias  vdd 0 nb pb alron_bias
 xrng   range_hi hi hi_b lo lo_b pk vdd 0 alron_rngdrv
 xpair  iin iin in_d in_d pk hi hi_b lo lo_b nb pb gf_s 0 gf_d out_s out_d vdd 0 alron_tia_pair
 
-* DC loop held: fine sinks at about 6 uA each, signal coarse sink off
-xmgf_s  gf_s gf_s 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+* DC loop held: fine sinks at about 6 uA each from diodes degenerated as
+* the sinks are in the high range, signal coarse sink off
+xrda_s  ra_s rs_s 0 sky130_fd_pr__res_high_po_0p35 L=4
+xrdb_s  0 ra_s 0 sky130_fd_pr__res_high_po_0p35 L=55
+xrda_d  ra_d rs_d 0 sky130_fd_pr__res_high_po_0p35 L=4
+xrdb_d  0 ra_d 0 sky130_fd_pr__res_high_po_0p35 L=55
+xmgf_s  gf_s gf_s rs_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xmgp_s  gf_s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xmgf_d  gf_d gf_d 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmgf_d  gf_d gf_d rs_d 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xmgp_d  gf_d pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * next stages as the load

@@ -32,18 +32,18 @@ set sizes {
     cf     sky130_fd_pr__cap_mim_m3_1      8.25    8.25   1    1
     cx     sky130_fd_pr__cap_mim_m3_1      2.5     2.5    1    1
     crep   sky130_fd_pr__cap_mim_m3_1      10      10     1    1
-    fine   sky130_fd_pr__nfet_01v8         2       2      1    1
-    coarse sky130_fd_pr__nfet_01v8         6       0.15   2    1
-    rda    sky130_fd_pr__res_high_po       0.35    8      1    1
-    rdb    sky130_fd_pr__res_high_po       0.35    27     1    1
-    mdb    sky130_fd_pr__nfet_01v8         1       0.15   1    1
+    fine   sky130_fd_pr__nfet_01v8_lvt     2       0.5    4    1
+    coarse sky130_fd_pr__nfet_01v8         5.4     0.15   4    1
+    rda    sky130_fd_pr__res_high_po       0.35    4      1    1
+    rdb    sky130_fd_pr__res_high_po       0.35    55     1    1
+    mdb    sky130_fd_pr__nfet_01v8         4       0.15   4    1
 }
 
 # ----------------------------------------------------------------------------
 # Connections of one TIA
 # ----------------------------------------------------------------------------
-# MOS: drain gate source body. Resistor: top end, bottom end, or for one
-# lying down, the end nearer the axis first. MIM: top plate, bottom plate.
+# MOS: drain gate source body. Resistor: top end, bottom end. MIM: top
+# plate, bottom plate.
 # Names resolve per TIA (a -> xsig_a, in -> in_s, fs -> fs_s).
 
 set terminals {
@@ -93,8 +93,8 @@ set gates_below {fine coarse mdb}
 # fs stays on the far side of the sink from its drain.
 set sources_inward {fine}
 
-# Foot of RDA: RDB lies along the bottom of the row from below RDA's lower
-# end outward, and MDB sits under RDB's inner end.
+# Foot of RDA: MDB sits below RDA's lower end, and RDB stands outside the
+# rows below, its top end level with RDA's lower end.
 set foot {rda rdb mdb}
 
 # ----------------------------------------------------------------------------
@@ -113,9 +113,10 @@ set foot {rda rdb mdb}
 # their drains rise straight to the input tracks, so the inputs gain no
 # track of their own. The fine sinks are mirrored about the axis like the
 # rest of the pair; an interleaved pair would bring in_d 9 um along in_s.
-# Their degeneration stays in the same row. fs runs in m1 over each fine
-# sink to RDA beside it, RDB and MDB lie below, and MDB's gate takes lo
-# from the channel below.
+# Their degeneration starts in the same row. fs runs in m1 over each fine
+# sink to RDA beside it, MDB lies below, and MDB's gate takes lo from the
+# channel below. RDB is too long to lie in the row without widening the
+# pair, so it stands in the free strip beside the rows below.
 
 set plan {
     channel  {g}
@@ -180,6 +181,17 @@ proc via {level x y} {
         2 { square metal2 $x $y 0.19; square metal3 $x $y 0.19; square via2 $x $y 0.14 }
         3 { square metal3 $x $y 0.2;  square metal4 $x $y 0.2;  square via3 $x $y 0.16 }
     }
+}
+
+# m3 clear of a vertical wire at x
+proc spine_free {x y1 y2} {
+    global metal3
+    foreach shape $metal3 {
+        lassign $shape sx1 sy1 sx2 sy2
+        if {$sy2 < $y1 - 0.35 || $sy1 > $y2 + 0.35} { continue }
+        if {$x + 0.55 > $sx1 && $x - 0.55 < $sx2} { return 0 }
+    }
+    return 1
 }
 
 proc vwire {layer x y1 y2 {width 0.4}} {
@@ -548,13 +560,15 @@ proc draw_cap {info x y nets below name} {
 # ----------------------------------------------------------------------------
 # Foot of RDA
 # ----------------------------------------------------------------------------
-# RDB is turned by 90 degrees, which takes a cell point (x, y) to (y, -x).
-# Its inner end lies level with RDA's lower end, so one m1 bar joins them,
-# unless MDB needs more room below. MDB's drains join RDA's lower end and
-# its sources drop to vss, each group by an m2 bar across the strips, and
-# its gates drop to lo in m3 past its outer end.
-proc draw_foot {side lower bottom below} {
-    global foot foot_gap serial
+# MDB steps outward from RDA until its gate stub clears the m3 already
+# drawn, which is why the foot waits for the rest of its row. MDB's drains
+# join RDA's lower end and its sources drop to vss, each group by an m2 bar
+# across the strips, and its gates drop to lo in m3 past its outer end. RDB
+# stands outside every device drawn so far (reach), its top end joined to
+# RDA's lower end by one m1 bar and its bottom end to the nearest vss track
+# above it.
+proc draw_foot {side lower below reach} {
+    global foot foot_gap serial pins
     lassign $lower ax ay
     set out [expr {$ax < 0 ? -1 : 1}]
     set label [expr {$side eq "s" ? "xsig" : "xdum"}]
@@ -563,46 +577,22 @@ proc draw_foot {side lower bottom below} {
     lassign [device_nets $switch $side] - gate source
     set clear [expr {[lindex [unit_info $standing] 2 2] + $foot_gap}]
 
-    # room for MDB under RDB
-    lassign [unit_info $lying] rcell rlayers rext
-    lassign $rext rx1 ry1 rx2 ry2
+    # MDB
     lassign [unit_info $switch] mcell mlayers mext
     lassign $mext mx1 my1 mx2 my2
-    set room [expr {($my2 - $my1) + 0.3 + $foot_gap + ($rx2 - $rx1) / 2.0}]
-    set yb [expr {max($ay, $bottom + $room)}]
-
-    # RDB
-    set inner [expr {$ax + $out * $clear}]
-    set px [expr {$inner - ($out < 0 ? $ry2 : $ry1)}]
-    set py [expr {$yb + ($rx1 + $rx2) / 2.0}]
-    place $rcell $px $py ${label}_${lying}_[incr serial(${label}_$lying)] 90
-    set ends {}
-    foreach end [centres $rlayers xpolycontact] {
-        lassign $end cx cy
-        lappend ends [list [expr {$px + $cy}] [expr {$py - $cx}]]
-    }
-    set ends [lsort -real -index 0 $ends]
-    if {$out < 0} { set ends [lreverse $ends] }
-    lassign $ends near far
-
-    # inner end to RDA, outer end to vss
-    rect metal1 [lindex $near 0] [expr {$yb - 0.125}] $ax [expr {$yb + 0.125}]
-    vwire metal1 $ax $yb $ay 0.25
-    box values [grid $ax] [grid $yb] [grid $ax] [grid $yb]
-    label $fm c metal1
-
-    lassign $far fx fy
-    set ty [dict get $below $vss]
-    vwire metal1 $fx $fy $ty 0.32
-    via 1 $fx $ty
-    pin $vss $fx $ty
-
-    # MDB
-    set mx [expr {$ax + $out * $clear - ($out < 0 ? $mx2 : $mx1)}]
-    set my [expr {$yb - ($rx2 - $rx1) / 2.0 - $foot_gap - $my2}]
-    place $mcell $mx $my ${label}_${switch}_[incr serial(${label}_$switch)]
     set strips [centres $mlayers ndiffc]
     if {$out > 0} { set strips [lreverse $strips] }
+    set pads [centres $mlayers polycont]
+    set my [expr {$ay - $foot_gap - $my2}]
+    set glow [expr {$my + [lindex $pads 0 1] + 0.2}]
+    set ty [dict get $below $gate]
+    set mx [expr {$ax + $out * $clear - ($out < 0 ? $mx2 : $mx1)}]
+    for {set step 0} {$step < 400} {incr step} {
+        set gx [expr {$mx + [lindex $strips 0 0] + $out * 0.55}]
+        if {[spine_free $gx [expr {$ty - 0.2}] $glow]} { break }
+        set mx [expr {$mx + $out * 0.05}]
+    }
+    place $mcell $mx $my ${label}_${switch}_[incr serial(${label}_$switch)]
     set outer [expr {$mx + [lindex $strips 0 0]}]
     set yd [expr {$my + [lindex $strips 0 5] - 0.2}]
     set ys [expr {$my + [lindex $strips 0 3] + 0.2}]
@@ -628,15 +618,15 @@ proc draw_foot {side lower bottom below} {
     set vx [expr {$outer + $out * 1.1}]
     rect metal2 [lindex $sources end] [expr {$ys - 0.14}] $vx [expr {$ys + 0.14}]
     via 1 $vx $ys
-    set ty [dict get $below $source]
-    vwire metal1 $vx $ys $ty 0.32
-    via 1 $vx $ty
-    pin $source $vx $ty
+    set sy [dict get $below $source]
+    vwire metal1 $vx $ys $sy 0.32
+    via 1 $vx $sy
+    pin $source $vx $sy
 
     # gates to lo, past the outer end
     set gx [expr {$outer + $out * 0.55}]
     set gys {}
-    foreach pad [centres $mlayers polycont] {
+    foreach pad $pads {
         lassign $pad px py
         set py [expr {$my + $py}]
         set sign [expr {$py > $my ? 1 : -1}]
@@ -649,10 +639,35 @@ proc draw_foot {side lower bottom below} {
         via 1 $gx $gy
         via 2 $gx $gy
     }
-    set ty [dict get $below $gate]
     vwire metal3 $gx [tcl::mathfunc::max {*}$gys] $ty
     via 2 $gx $ty
     pin $gate $gx $ty
+
+    # RDB
+    lassign [unit_info $lying] rcell rlayers rext
+    lassign $rext rx1 ry1 rx2 ry2
+    lassign [lsort -real -index 1 [centres $rlayers xpolycontact]] low high
+    set rx [expr {$out * (max($reach, abs($vx) + 0.16) + $foot_gap) - ($out < 0 ? $rx2 : $rx1)}]
+    set ry [expr {$ay - [lindex $high 1]}]
+    place $rcell $rx $ry ${label}_${lying}_[incr serial(${label}_$lying)]
+    set tx [expr {$rx + [lindex $high 0]}]
+    rect metal1 $tx [expr {$ay - 0.125}] $ax [expr {$ay + 0.125}]
+    box values [grid $ax] [grid $ay] [grid $ax] [grid $ay]
+    label $fm c metal1
+
+    # bottom end out and up to vss
+    set bx [expr {$rx + [lindex $low 0]}]
+    set by [expr {$ry + [lindex $low 1]}]
+    set vy 1e9
+    foreach point [dict get $pins $vss] {
+        set py [lindex $point 1]
+        if {$py > $by + 0.5 && $py < $vy} { set vy $py }
+    }
+    set jx [expr {$bx + $out * 1.0}]
+    rect metal1 $bx [expr {$by - 0.125}] $jx [expr {$by + 0.125}]
+    vwire metal1 $jx $by $vy 0.32
+    via 1 $jx $vy
+    pin $vss $jx $vy
 }
 
 # ----------------------------------------------------------------------------
@@ -840,6 +855,7 @@ for {set i 0} {$i < $count} {incr i} {
 # Placement and local wiring
 # ----------------------------------------------------------------------------
 
+array set reach {-1 0.0 1 0.0}
 foreach i [lsort -integer [array names rows]] {
     lassign $rows($i) kind sequence centre height tracks above below band_centre band
     set loose_strips [dict create]
@@ -900,6 +916,17 @@ foreach i [lsort -integer [array names rows]] {
         }
     }
 
+    # outermost device edge on each side so far
+    foreach placement $placements {
+        lassign $placement item px info
+        lassign [lindex $info 2] ex1 - ex2
+        foreach edge [list [expr {$px + $ex1}] [expr {$px + $ex2}]] {
+            set sign [expr {$edge < 0 ? -1 : 1}]
+            set reach($sign) [expr {max($reach($sign), abs($edge))}]
+        }
+    }
+    set feet {}
+
     # n-well net of each side
     set wells [dict create]
     foreach placement $placements {
@@ -937,7 +964,7 @@ foreach i [lsort -integer [array names rows]] {
             set ends [draw_res $info $px $py $nets $tracks $up $down ${label}_$suffix]
             if {$name eq [lindex $foot 0]} {
                 set lower [lindex $nets 1]
-                draw_foot $side [dict get $ends $lower] [expr {$centre - $height / 2.0}] $down
+                lappend feet [list $side [dict get $ends $lower] $down]
                 dict unset ends $lower
             }
             set loose_ends [dict merge $loose_ends $ends]
@@ -950,6 +977,11 @@ foreach i [lsort -integer [array names rows]] {
                 dict lappend loose_strips [lindex $strip 0] [lrange $strip 1 end]
             }
         }
+    }
+
+    foreach entry $feet {
+        lassign $entry side lower down
+        draw_foot $side $lower $down [expr {[lindex $lower 0] < 0 ? $reach(-1) : $reach(1)}]
     }
 
     # loose strips to their resistor ends
@@ -965,15 +997,6 @@ foreach i [lsort -integer [array names rows]] {
 # of its pins as the m3 already drawn allows. A net of one TIA keeps its spine
 # on its own side of the axis; a shared net gets one spine in each half.
 
-proc spine_free {x y1 y2} {
-    global metal3
-    foreach shape $metal3 {
-        lassign $shape sx1 sy1 sx2 sy2
-        if {$sy2 < $y1 - 0.35 || $sy1 > $y2 + 0.35} { continue }
-        if {$x + 0.55 > $sx1 && $x - 0.55 < $sx2} { return 0 }
-    }
-    return 1
-}
 
 proc spine_at {target y1 y2 low high} {
     for {set step 0} {$step < 2000} {incr step} {

@@ -197,7 +197,18 @@ parameter of 1.62 or 1.98 V, and `signoff sim` refused the whole run because the
 gain at ss_cold never fell through unity in one of the four cases, so the measure found nothing and
 the whole run gave no value, which is no clear catch. `dcloop_stab.sp` now presets a phase that
 reads as -179 deg of margin and lists those measures as may fail, so such a loop fails the row
-with a figure (-179 to -33 deg at ss_cold on the schematic, 2026-12-21).
+with a figure (-179 to -33 deg at ss_cold on the schematic, 2026-12-21). The sweep testbench
+`dcloop.sp`, which replaced it, keeps the preset.
+
+4.8 **Braces in a B source's expression.** The first `dcloop.sp` forced the actuator's input with
+`v = {closed} * v(vint_x) + {1 - closed} * {vforce}`. ngspice dropped the braces inside the
+expression without evaluating them, so the source gave v(vint_x) + 1 V, every sink ran at full
+current and the loop found no crossing at any corner (residual -221 mV at tt). The expression now
+names the parameters in plain parentheses.
+
+4.9 **String comparison in the control language.** A first `settle.sp` chose its cases with
+`if $case = up_high`, which ngspice reads as a vector named up_high and never matches. The cases
+are numbered and each sets its name for the log.
 
 ## 5. Model
 
@@ -328,7 +339,7 @@ left edge, adding full-width tracks. The sinks and their stubs stay out of the a
 (m3.2), so every stub of a device now uses the same x. A misplaced parenthesis dropped the PMOS
 rows' vertical offset and gave nwell.1 errors.
 
-7.17 **Correction range at the slow corners (open).** The loop corrects a negative offset only by
+7.17 **Correction range at the slow corners (mended in 7.25).** The loop corrects a negative offset only by
 lowering the signal's sink from I0 to zero, that is by I0 times Zt. With I0 from the loop's block
 testbench at each locked corner (`signoff sim benches/crossings.toml dcloop`) and Zt from the
 sign-off run, this gives 18.2 and 15.6 mV (high and low range) at tt but 13.4 and 10.9 mV at
@@ -336,5 +347,51 @@ ss_cold and 14.5 mV in the low range at ss_hot, against the 15 mV that the range
 finding V2 asks for. I0 is a copy of the bias current, which falls by 32 % at ss_cold while Rf
 rises by only about 11 %, as a constant-gm bias scales with 1/(mu R^2) rather than 1/R. A larger
 I0, or an I0 taken from a reference that follows Rf, would restore the range at some cost in the
-fine sink's noise (149.2 nA at ff_hot against 160). It is listed in `signoff/pending` and was not
-mended in this revision.
+fine sink's noise (149.2 nA at ff_hot against 160). It was listed in `signoff/pending` until the
+repair of 7.25.
+
+## 8. DC loop over its light range
+
+The loop of section 7 was judged at zero light and at each range's largest average. The sweep and
+step testbenches (`benches/dcloop.sp`, `benches/settle.sp`) were first run on that design,
+unchanged but for the testbenches, with `signoff sim signoff/alron.toml dcloop settle --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-21. Entries 8.2 to 8.7 come from the
+integrator's block testbench and its sampled runs on the chain, 8.8 onwards from the actuator's
+and the pair's, with the same command forms.
+
+8.1 **Failures between the tested points.** The old loop's phase margin at ss_cold fell to 33.7
+deg at 15 uA in the high range and 50.4 deg at 25 uA in the low range, with its crossing at 159
+kHz, because the actuator's G rose about four times while the coarse sink took over. A step of
+0 to 20 uA overshot by 15.7 %. After 250 uA was removed, the collapse guard carried `vint` past
+its null into the fine sink's dead zone, and `outp - outn` recovered in 234 us at ss_cold, 204 us
+at ss_hot and 143 us at tt. A drop from 250 to 100 uA took `vint` 226 % of its step past its
+final value. With the loop held under 250 uA and 1 mA, the overload pump lifted `vint` 285 and
+315 mV above `vhold` at ss_cold, and the negative correction range was 14.5 and 11.0 mV.
+
+8.2 **Long mirrors in strong inversion too slow.** The integrator's first repair put two L 20
+units in series in each output mirror, with the low range's halves of the PMOS mirror on `p2`.
+About 1,100 um^2 of gate then hung on `p2` at 65 nA, the integrator's phase at 30 kHz was -23 deg
+against -8.8 deg before, and 0 to 20 uA overshot by 22.4 % at ss_cold. Single L 20 units and a
+PMOS mirror driven by an lvt follower replaced them. The mirrors therefore run near the pair's
+gm/Id (14.4 and 14.7 against 14.9 /V) rather than below it, and the offset still meets its aim.
+
+8.3 **Small plain PMOS mirror.** A W 2 L 4 mirror gave an offset sigma of 2.72 mV, and W 4 L 5
+gave 2.05 mV but cost up to 7 deg of margin at the ss_cold handover. The follower-driven W 2 L 16
+mirror gives both.
+
+8.4 **Division on the PMOS side.** A PMOS diode at full current with chained output units gave
+-7 to -10 mV of systematic offset, because the PMOS and NMOS chains divide by ratios about 10 %
+apart. The division is now in NMOS units on both sides.
+
+8.5 **Output drains 0.57 V apart.** The follower lifts `p2` to about 1.27 V, so the two output
+mirrors' drains sat 0.57 V apart and their output conductance gave -0.9 to -1.5 mV of offset.
+Cascodes MC1 and MC2, whose gates sit at `vhold`, bring it to -0.15 to -0.32 mV.
+
+8.6 **Source-switched units under the cascodes.** The low range's extra units, switched at their
+sources, sat at Vds near zero with their channels formed, about 330 fF on the cascode node. The
+phase at 100 kHz was -22.7 deg with 7 % peaking. They are now switched at their gates.
+
+8.7 **Peaking of the mirror's own loop.** The follower and the PMOS mirror peaked by 1.24 at
+5.6 MHz at ff_cold in the low range. A larger low-range follower bias and a 7.5 um MIM on `p2`
+bring the peak to at most 1.0 at the five corners.
+
