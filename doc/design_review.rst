@@ -250,19 +250,21 @@ row names another run.
        current, so the loop's corner moves by about 30 between the dark low range and the high
        range at 250 uA, and the actuator's noise reaches the input.
      - blocks the loop's targets and the noise row
-     - A V-to-I converter with its standing current subtracted, mirrored 1:14 into the sinks, an
-       integrator whose gain the range switches, and an RC of 0.75 MHz on every sink gate.
-     - ``dcloop_corner`` at zero light and at the largest average in both ranges; ``noise_high``
+     - A V-to-I converter with its standing current subtracted, mirrored into the sinks, an
+       integrator whose gain the range switches, and an RC on every sink gate. Version 2.1 keeps
+       G within a factor of two over each range's light (section 3, W1).
+     - ``dcloop_corner`` over the light sweep of both ranges; ``noise_high`` and ``noise_sinks``
        with the loop closed
    * - V2
      - With a fixed I0 a range change steps both TIA outputs by 12.4 mV, the reference follows
        only through its filter, and with the loop off the integrator winds up to a rail.
      - margin, regression on the range change
-     - I0 switches with the range (6.8 and 24.6 uA at tt), and the integrator is held at its null
-       while the loop is off. The negative correction, I0 times Zt, falls to 13.4 and 10.9 mV at
-       ss_cold against 15 mV, which stays open (``doc/failures.md`` 7.17).
-     - ``make rangeswitch`` with the loop closed; ``offset`` (loop closed) and ``offset_open``;
-       open: the correction range at the slow corners
+     - I0 switches with the range (6.2 and 27.4 uA at tt in version 2.1), and the integrator is
+       held at its null while the loop is off. Version 2 corrected only 13.4 and 10.9 mV at
+       ss_cold (``doc/failures.md`` 7.17). Version 2.1 derives I0 from a res_high_po reference
+       (section 3, X5) and corrects 15.3 to 19.5 mV at every corner.
+     - ``make rangeswitch`` with the loop closed (version 2); ``offset`` (loop closed),
+       ``offset_loop`` and ``offset_open``; ``dcloop_correction``
    * - V3
      - An lvt M1 lowers node C by 118 mV at ss_cold and takes node B to 0.07 V, below the SF1
        sink's saturation.
@@ -281,3 +283,95 @@ row names another run.
      - Settling runs on steps of DC light with a maximum step of 100 ns, and every eye under light
        starts from the operating point with the loop closed.
      - ``dcloop_settle``, ``dcloop_overshoot``; CI time
+
+
+3. Version 2.1: the DC loop over its light range
+================================================
+
+Version 2's loop, as built, was reviewed by sweeping the light and stepping it in both directions,
+and the repair plan was reviewed in turn. The table keeps the findings. Figures come from
+``signoff sim signoff/alron.toml dcloop settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with
+the drawn pair extracted, 2026-12-21, unless the row names another run. The sweep is 13 points in
+the high range (0 to 250 uA) and 10 in the low range (0 to 1 mA), 115 points over the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - At ss_cold in the high range the loop's phase margin fell to 37 deg at 15 to 30 uA, where
+       the coarse sink took over and the actuator's G rose about four times. A step of 0 to 20 uA
+       overshot by 15 %. With the new testbenches the old loop gave 33.7 deg on the schematic.
+     - blocks the stability row between its tested points
+     - The actuator's diode is a follower-closed PMOS that carries only the V-to-I's current above
+       its standing current, mirrored into 1:4 replicas of the degenerated fine sink and of the
+       coarse sink. The fine path's steal device takes its gate from the filtered coarse gate, so
+       fine plus coarse is one smooth function of ``vint``. G stays within 0.83 to 1.52 of its
+       dark value over each range (``benches/blocks/dcact.sp``).
+     - ``dcloop_pm`` (at least 86.2 deg) and ``dcloop_corner`` (11.2 to 35.4 kHz) at all 115
+       points; the 0 to 20 uA step in ``settle`` (overshoot 0.00 %)
+   * - W2
+     - After 250 uA was removed, the guard carried ``vint`` 0.10 V past its null, and
+       ``outp - outn`` recovered in 235 us at ss_cold.
+     - blocks the 200 us settling aim
+     - The guard's current is 1 nb unit in the high range and 4 in the low range, 2.3 to 3.2
+       times the integrator's largest output, so it needs no stop.
+     - ``dcloop_settle`` on steps down (at most 42.3 us) and ``dcloop_overshoot``
+   * - W3
+     - The closed-loop offset reached -18.8 mV at 3 sigma at ff_hot, set by the integrator's
+       mirrors and a pump device leaking at Vgs near zero.
+     - margin of ``offset``; the loop's aim
+     - An input pair four times the area, NMOS division behind cascodes, a follower-driven PMOS
+       mirror, and standard-Vt pump devices pulled hard off by source and gate switches.
+     - ``offset_loop``, 40 samples at tt, ss_cold and ff_hot within 10 mV; the locked ``offset``
+   * - W4
+     - The fine sink added 41 nA rms in quadrature to the high range's input noise at ff_hot, and
+       the actuator's cascode bias 21 nA.
+     - margin of ``noise_high``
+     - The fine sink is degenerated by 56 kOhm of res_high_po in the high range, switched to
+       4.4 kOhm in the low range at its grounded end. The cascode and standing-source biases
+       are filtered by res_high_po and MOS capacitors.
+     - ``noise_sinks`` (at most 146 nA at every corner)
+   * - W5
+     - Held under 250 uA, the overload pump lifted ``vint`` to 0.99 V against a null of 0.70 V,
+       and re-enabling swung ``outp - outn`` to -252 mV.
+     - mode change, the hold is not a hold
+     - The guard and pump have source switches driven by ``on``, and the integrator's inputs are
+       shorted while it is held, so the hold switch carries only its offset current.
+     - ``dcloop_hold`` (within 0.02 mV) and the re-enable cases of ``settle``
+   * - X1
+     - A standing current in the coarse mirror becomes a pedestal in the coarse sink: noise and
+       lost correction range.
+     - blocks W4 and X5's repairs
+     - No standing current in the sink mirrors. The fine and coarse paths overlap through the
+       filtered coarse gate instead.
+     - ``noise_sinks``; ``dcloop_correction``
+   * - X2
+     - A fine sink degenerated for the high range's I0 cannot carry the low range's.
+     - blocks the low range's null
+     - The degeneration's larger part is shorted in the low range at its grounded end.
+     - ``dcloop_correction`` in the low range; ``make rangeswitch`` (not rerun in this revision)
+   * - X3
+     - A drop from 250 to 100 uA carried ``vint`` past its target, with 63 % overshoot.
+     - blocks the 10 % overshoot aim
+     - As W2.
+     - ``settle`` partial drops (250 to 100 uA high, 1 mA to 300 uA low)
+   * - X4
+     - A static clamp at the null cannot be built, and a reset through the hold switch pulls
+       ``vhold`` down.
+     - the planned stop cannot be built
+     - No clamp; the small guard needs none.
+     - as W2 and X3
+   * - X5
+     - An I0 that tracks Rf leaves the low range at about 14.5 mV of correction at the slow
+       corners.
+     - misses the 15 mV range
+     - I0 comes from an amplifier that holds ``nb``'s voltage across two res_high_po units, so
+       I0 Rf follows the resistor corner, and the low range's I0 Rf_L is set above the high
+       range's.
+     - ``dcloop_correction`` (15.3 to 19.5 mV)

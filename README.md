@@ -22,7 +22,7 @@ works under average light and `outp - outn` swings about 0 V. The datasheet is `
             |  sinks at in_d, held at I0                          |
             +---------------------^-------------------------------+
                                   | gf_s, gc_s, gf_d
- dc_loop_on ---> dcint (integrates outp - outn) ---> dcact (V-to-I, 1:14 mirrors, gate RCs)
+ dc_loop_on ---> dcint (integrates outp - outn) ---> dcact (V-to-I, 1:4 sink replicas, gate RCs)
  range_hi ---> rngdrv ---> hi, hi_b, lo, lo_b, pk      bias (beta multiplier, start-up) ---> nb, pb
 ```
 

@@ -395,3 +395,22 @@ phase at 100 kHz was -22.7 deg with 7 % peaking. They are now switched at their 
 5.6 MHz at ff_cold in the low range. A larger low-range follower bias and a 7.5 um MIM on `p2`
 bring the peak to at most 1.0 at the five corners.
 
+8.8 **Actuator mismatched to the degenerated sinks.** Once the fine sinks were degenerated for
+noise, the actuator's undegenerated 1:14 diode no longer set their current: at tt the loop found
+no crossing and the chain's midband Zt fell to 37.8 dB. The fine diode is now one finger of the
+sink with four times each degeneration resistor and the range switch, a 1:4 replica, and the I0
+diode is the same replica of the dummy's sink.
+
+8.9 **Pair layout with the final sinks.** With the fine sinks at four fingers and the switch MDB
+at W 4 nf 4, MDB's gate line came 0.29 um from the fine sink's (m3.2, 2 KLayout and 24 Magic
+errors), and RDB at L 55 lying along the bottom of the resistor row stretched the pair to 20,821
+um^2. MDB now steps outward until its gate line clears the metal already drawn, and RDB stands
+upright beside the lower rows. The pair is 15,824 um^2 and the sinks add 7.3 fF to `in_s` and 7.4
+fF to `in_d` at tt, 7.5 and 7.6 fF at ss_cold, from an ac probe of each input on the extraction
+against the pair without sinks.
+
+8.10 **Earlier drawings of the degenerated sinks.** A track for `fs` moved `vss` so that its vias
+came 0.025 um from a gate (m1.2), so `fs` now runs in m1 over the sink. RDA and RDB first stood
+0.6 um from diffusion and poly (rpm.3, rpm.7) and now stand 1.0 um off. `lo` spines in the axis
+lane pushed the `vdd` spines to the edges, as in 7.15, and an `lo` spine beside `xsig_m` added
+3.9 fF there and took the input to 10.3 fF; `lo` now runs inside `vss`.
