@@ -62,13 +62,13 @@ C {lab_pin.sym} 20 470 0 1 {name=l_MFS_d lab=in_s}
 C {lab_pin.sym} -20 500 0 0 {name=l_MFS_g lab=gf_s}
 C {lab_pin.sym} 20 530 0 1 {name=l_MFS_s lab=fs_s}
 C {lab_pin.sym} 20 500 0 1 {name=l_MFS_b lab=vss}
-T {fine sink: lvt, so it stays saturated over 0.35 V of degeneration at ss_cold; I0 of 6 or 27 uA} 60 540 0 0 0.2 0.2 {}
+T {fine sink: four 0.5 um fingers, one is the actuator's diode; lvt for headroom at 1.7 I0} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MCS L=0.15 W=5.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l_MCS_d lab=in_s}
 C {lab_pin.sym} 380 500 0 0 {name=l_MCS_g lab=gc_s}
 C {lab_pin.sym} 420 530 0 1 {name=l_MCS_s lab=vss}
 C {lab_pin.sym} 420 500 0 1 {name=l_MCS_b lab=vss}
-T {coarse sink: off in the dark, 1 mA at ss_cold, four fingers so a diode finger mirrors it 1:4} 460 540 0 0 0.2 0.2 {}
+T {coarse sink: four fingers, one is the actuator's diode; off in the dark, 1 mA at Vgs 1.37 V at ss_hot} 460 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MFD L=0.5 W=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l_MFD_d lab=in_d}
 C {lab_pin.sym} -20 800 0 0 {name=l_MFD_g lab=gf_d}
@@ -86,31 +86,31 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -200 1000 0 0 {name=RDA_s L=4 model=res_hi
 C {lab_pin.sym} -200 970 0 1 {name=l_RDA_s_p lab=fs_s}
 C {lab_pin.sym} -200 1030 0 1 {name=l_RDA_s_m lab=fm_s}
 C {lab_pin.sym} -220 1000 0 0 {name=l_RDA_s_b lab=vss}
-T {low range's degeneration, 0.12 V at its I0 of 27 uA} -160 1010 0 0 0.2 0.2 {}
+T {degeneration in both ranges, 0.14 V at the low range's I0} -160 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 1120 0 0 {name=RDB_s L=55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 1090 0 1 {name=l_RDB_s_p lab=fm_s}
 C {lab_pin.sym} -200 1150 0 1 {name=l_RDB_s_m lab=vss}
 C {lab_pin.sym} -220 1120 0 0 {name=l_RDB_s_b lab=vss}
-T {with RDA 56 kOhm in the high range, 0.35 V at its I0: the sink's noise falls to about 4kT/R} -160 1130 0 0 0.2 0.2 {}
+T {added in the high range, 61 kOhm in all: 0.37 V at its I0} -160 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1120 0 0 {name=MDB_s L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1090 0 1 {name=l_MDB_s_d lab=fm_s}
 C {lab_pin.sym} 180 1120 0 0 {name=l_MDB_s_g lab=lo}
 C {lab_pin.sym} 220 1150 0 1 {name=l_MDB_s_s lab=vss}
 C {lab_pin.sym} 220 1120 0 1 {name=l_MDB_s_b lab=vss}
-T {shorts RDB in the low range at its grounded end, about 100 Ohm} 260 1160 0 0 0.2 0.2 {}
+T {shorts RDB in the low range at its grounded end, four 1 um fingers, about 150 Ohm} 260 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 1300 0 0 {name=RDA_d L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 1270 0 1 {name=l_RDA_d_p lab=fs_d}
 C {lab_pin.sym} -200 1330 0 1 {name=l_RDA_d_m lab=fm_d}
 C {lab_pin.sym} -220 1300 0 0 {name=l_RDA_d_b lab=vss}
-T {low range's degeneration, 0.12 V at its I0 of 27 uA} -160 1310 0 0 0.2 0.2 {}
+T {degeneration in both ranges, 0.14 V at the low range's I0} -160 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 1420 0 0 {name=RDB_d L=55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 1390 0 1 {name=l_RDB_d_p lab=fm_d}
 C {lab_pin.sym} -200 1450 0 1 {name=l_RDB_d_m lab=vss}
 C {lab_pin.sym} -220 1420 0 0 {name=l_RDB_d_b lab=vss}
-T {with RDA 56 kOhm in the high range, 0.35 V at its I0: the sink's noise falls to about 4kT/R} -160 1430 0 0 0.2 0.2 {}
+T {added in the high range, 61 kOhm in all: 0.37 V at its I0} -160 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1420 0 0 {name=MDB_d L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1390 0 1 {name=l_MDB_d_d lab=fm_d}
 C {lab_pin.sym} 180 1420 0 0 {name=l_MDB_d_g lab=lo}
 C {lab_pin.sym} 220 1450 0 1 {name=l_MDB_d_s lab=vss}
 C {lab_pin.sym} 220 1420 0 1 {name=l_MDB_d_b lab=vss}
-T {shorts RDB in the low range at its grounded end, about 100 Ohm} 260 1460 0 0 0.2 0.2 {}
+T {shorts RDB in the low range at its grounded end, four 1 um fingers, about 150 Ohm} 260 1460 0 0 0.2 0.2 {}

@@ -271,7 +271,7 @@ fine sink with four times its degeneration and its range switch, and the coarse 
 finger of the coarse sink. A steal device on the filtered coarse gate takes the coarse share out
 of the fine path, so the fine and coarse sinks overlap and their sum is one smooth function of
 `vint`. The sinks sit at each TIA input inside the pair: the fine sink an lvt W 2 um L 0.5 um of
-four fingers on 56 kOhm of res_high_po in the high range and 4.4 kOhm in the low range, the coarse
+four fingers on 61 kOhm of res_high_po in the high range and 4.9 kOhm in the low range, the coarse
 sink W 5.4 um L 0.15 um of four fingers. Every sink gate is filtered, so the actuator's noise does
 not reach the input. The dummy's fine sink carries the null current I0, which an amplifier in
 `alron_dcact` sets by holding the voltage of `nb` across two res_high_po units, so that I0 Rf

@@ -414,3 +414,9 @@ came 0.025 um from a gate (m1.2), so `fs` now runs in m1 over the sink. RDA and 
 0.6 um from diffusion and poly (rpm.3, rpm.7) and now stand 1.0 um off. `lo` spines in the axis
 lane pushed the `vdd` spines to the edges, as in 7.15, and an `lo` spine beside `xsig_m` added
 3.9 fF there and took the input to 10.3 fF; `lo` now runs inside `vss`.
+
+8.11 **Two ss_cold samples outside the offset aim (open).** In the CI run of 2026-12-21 the row
+`offset_loop` gave 3 sigma of -16.08 to 14.77 mV at ss_cold against 10 mV, met at tt and ff_hot.
+Samples 12 and 19 read +14.6 and -25.6 mV at ss_cold (+13.4 and -17.5 mV in the low range), while
+the other 38 lie within -4.1 to 4.7 mV, and the same two samples regulate at tt and ff_hot. The
+cause is not yet known. The row stands in `signoff/pending`.
