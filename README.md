@@ -29,62 +29,71 @@ works under average light and `outp - outn` swings about 0 V. The datasheet is `
 ## 1. Results
 
 The table below comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-21, which ran
-`signoff run -j 8 signoff/alron.toml` at the corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The
-TIA pair is drawn, with the DC loop's sinks, and every testbench that holds it simulates its Magic
-extraction with capacitance. The other blocks, the DC loop's integrator and actuator among them,
-are schematics with estimated wire loads. "Worst" is the worst corner's figure and "tt" the typical
-one, and every row is judged with the DC loop closed unless it says otherwise. signoff marks each
-row "on the schematic" because every testbench also holds blocks that are still schematics, and
-its closing note names them. The source of each figure is therefore given here.
+`signoff run -j 8 signoff/alron.toml` at the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, on
+the commit before the pending row of `offset_loop` was added. That run was stopped in its faults
+stage, and `.ci/run` was then run again on the final commit. The TIA pair is drawn, with the DC
+loop's sinks, and every testbench that holds it simulates its Magic extraction with capacitance.
+The other blocks, the DC loop's integrator and actuator among them, are schematics with estimated
+wire loads. "Worst" is the worst corner's figure, and every row is judged with the DC loop closed
+unless it says otherwise. signoff marks each row "on the schematic" because every testbench also
+holds blocks that are still schematics, and its closing note names them. The source of each figure
+is therefore given here. The loop's rows cover the whole light sweep (13 points to 250 uA in the
+high range, 10 points to 1 mA in the low range) and seven light steps with both mode changes.
 
-| Row | Limit | tt | Worst | Where | Status |
+| Row | Limit | Worst | Where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| zt_high | at least 66 dBOhm | 68.60 | 67.48 | ff_cold | met, extraction |
-| bw_high | at least 350 MHz | 503.7 | 384.2 | ss_cold | met, extraction |
-| bw_high_stretch | at least 450 MHz | 503.7 | 384.2 | ss_cold | missed (stretch) |
-| zt_low | 54.5 to 57.5 dBOhm | 56.02 | 55.09 / 56.78 | ff_hot / ss_hot | met, extraction |
-| bw_low | at least 550 MHz | 976.8 | 596.9 | ss_cold | met, extraction |
-| overshoot_high | at most 10 % | 4.73 | 4.73 | tt | met, extraction |
-| overshoot_low | at most 10 % | 6.50 | 7.84 | ff_hot | met, extraction |
-| noise_high | at most 160 nA rms | 124.2 | 149.2 | ff_hot | met (a .noise estimate), extraction |
-| offset | within 45 mV, 3 sigma of 40 | -14.1 to 10.2 | | tt | met, extraction |
-| power | at most 16 mW at tt | 10.55 | | tt | met, extraction |
-| function_eye | at least 50 % at tt | 99.80 | | tt | met, extraction |
-| function_errors | 0 | 0 | 0 | every corner | met, extraction |
-| stability_high | at least 45 deg | 68.7 | 68.7 | tt | met, extraction |
-| stability_low | at least 45 deg | 63.1 | 60.0 | ss_cold | met, extraction |
-| startup | at most 10 us | 3.61 | 4.47 | ss_hot | met |
-| model_zt | at most 1 dB | 0.066 | 0.112 | ff_cold | met, model against extraction |
-| model_eye | at least 70 % | 100.0 | 100.0 | every corner | met (stretch), model |
-| zt_low_supply (project) | 54.5 to 57.5 dBOhm at 1.62 and 1.98 V | | 54.54 / 57.35 | ff_hot 1.62 V / ss_hot 1.98 V | met, extraction |
-| zt_high_supply (project) | at least 66 dBOhm at 1.62 and 1.98 V | | 67.10 | ff_cold 1.62 V | met, extraction |
-| peaking_gain (project) | at least 10 % at tt | 17.4 | | tt | met, extraction |
-| rngdrv_overlap_* (project, four rows) | at least 0 ps, each half and edge | 124.3 | 51.2 (NMOS, edge to high) | ff_cold | met, extraction |
-| drive_switch_rs (project) | at most 150 Ohm | 55.1 | 139.7 | ss_cold | met, extraction |
-| sat_margin (project) | at least 30 mV | 119.1 | 81.3 | ss_hot | met, extraction |
-| startup_ramps (project) | at least 90 % | 100.0 | 100.0 | every corner and supply end | met |
-| startup_release (project) | at most 100 nA | 0.00 | 0.00 | every corner | met |
-| power_v2 (project) | at most 11.04 mW at tt | 10.55 | | tt | met, extraction |
-| dcloop_corner (project) | 5 to 100 kHz | 27.9 to 50.2 | 21.2 / 62.1 | ss_hot / ff_cold | met, extraction |
-| dcloop_residual (project) | within 10 mV | -2.2 / 0.0 | -7.3 | ff_hot | met, extraction |
-| dcloop_pm (project) | at least 60 deg | 79.5 | 77.8 | ff_hot | met, extraction |
-| dcloop_settle (project) | at most 200 us | 6.1 | 10.4 | ss_hot | met, extraction |
-| dcloop_overshoot (project) | at most 10 % | 0.01 | 2.98 | ff_cold | met, extraction |
-| light_errors (project) | 0 | 0 | 0 | every corner | met, extraction |
-| light_eye (project) | at least 50 % of the dark swing | 95.0 | 94.3 | ss_cold | met, extraction |
-| open_errors (project) | 0 at tt, loop held open | 0 | | tt | met, extraction |
-| offset_open (project) | within 45 mV, 3 sigma of 40, loop held open | -10.9 to 11.4 | | tt | met, extraction |
-| model_q_high (project) | at least 0.7 | 0.825 | 0.766 | ff_hot | met, model fit from the extraction |
-| model_one_level (project) | at most 20 % | 2.2 | 3.0 | ff_cold | met, model against extraction |
+| zt_high | at least 66 dBOhm | 67.48 | ff_cold | 67.48 to 69.599 | met, extraction |
+| bw_high | at least 350 MHz | 385.2 | ss_cold | 385.2 to 625.67 | met, extraction |
+| bw_high_stretch | at least 450 MHz | 385.2 | ss_cold | 385.2 to 625.67 | missed (stretch), extraction |
+| zt_low | at least 54.5, at most 57.5 dBOhm | 55.097 | ff_hot | 55.097 to 56.774 | met, extraction |
+| bw_low | at least 550 MHz | 602.18 | ss_cold | 602.18 to 1235.2 | met, extraction |
+| overshoot_high | at most 10 % | 4.6765 | tt | 3.071 to 4.6765 | met, extraction |
+| overshoot_low | at most 10 % | 7.836 | ff_hot | 0.0044219 to 7.836 | met, extraction |
+| noise_high | at most 160 nA rms | 143.1 | ff_hot | 94.096 to 143.1 | met (a .noise estimate), extraction |
+| offset | at least -45, at most 45 mV | -7.3366 | tt, 3sigma of 40 samples | -7.3366 to 6.5371 | met, extraction |
+| power | at most 16 mW | 10.605 | tt | 10.605 to 10.605 | met, extraction |
+| function_eye | at least 50 % | 99.571 | tt | 99.571 to 99.571 | met, extraction |
+| function_errors | at most 0 | 0 | tt | 0 to 0 | met, extraction |
+| stability_high | at least 45 deg | 68.692 | tt | 68.692 to 73.758 | met, extraction |
+| stability_low | at least 45 deg | 60.439 | ss_cold | 60.439 to 65.41 | met, extraction |
+| startup | at most 10 us | 4.5923 | ss_hot | 2.2897 to 4.5923 | met, extraction |
+| model_zt | Zt(model) - Zt(transistors)\ at most 1 | from 1 MHz to the -3 dB frequency, both ranges | 0.2191 | dB to ff_cold | 0.08, model against extraction |
+| model_eye | at least 70 % | 99.926 | ss_hot | 99.926 to 100 | met (stretch), model against extraction |
+| zt_low_supply (project) | at least 54.5, at most 57.5 dBOhm | 54.55 | ff_hot vdd=1.62 | 54.55 to 57.354 | met, extraction |
+| zt_high_supply (project) | at least 66 dBOhm | 67.103 | ff_cold vdd=1.62 | 67.103 to 70.036 | met, extraction |
+| peaking_gain (project) | at least 10 % | 17.789 | tt | 17.789 to 17.789 | met, extraction |
+| rngdrv_overlap_p_rise (project) | at least 0 ps | 532.77 | ff_hot | 532.77 to 722.81 | met, extraction |
+| rngdrv_overlap_p_fall (project) | at least 0 ps | 556.99 | ff_cold | 556.99 to 897.17 | met, extraction |
+| rngdrv_overlap_n_rise (project) | at least 0 ps | 171.28 | ff_cold | 171.28 to 536.29 | met, extraction |
+| rngdrv_overlap_n_fall (project) | at least 0 ps | 132.28 | ss_cold | 132.28 to 635.15 | met, extraction |
+| drive_switch_rs (project) | at most 150 Ohm | 137.38 | ss_cold | 30.762 to 137.38 | met, extraction |
+| sat_margin (project) | at least 30 mV | 79.795 | ss_hot | 79.795 to 333.69 | met, extraction |
+| startup_ramps (project) | at least 90 % | 100 | ss_cold vdd=1.62 | 100 to 100.15 | met, extraction |
+| startup_release (project) | at most 100 nA | 3.9858e-11 | ff_hot | 3.5014e-21 to 3.9858e-11 | met, extraction |
+| power_v2 (project) | at most 11.04 mW | 10.605 | tt | 10.605 to 10.605 | met, extraction |
+| dcloop_corner (project) | at least 5, at most 100 kHz | 11.185 | ss_hot | 11.185 to 35.392 | met, extraction |
+| dcloop_residual (project) | at least -10, at most 10 mV | -1.2108 | ff_hot | -1.2108 to 0.70223 | met, extraction |
+| dcloop_pm (project) | at least 60 deg | 86.211 | ff_hot | 86.211 to 88.471 | met, extraction |
+| dcloop_settle (project) | at most 200 us | 42.305 | ss_hot | 13.502 to 42.305 | met, extraction |
+| dcloop_overshoot (project) | at most 10 % | 0.0068314 | ff_cold | 0 to 0.0068314 | met, extraction |
+| dcloop_correction (project) | at least 15 mV | 15.328 | ss_hot | 15.328 to 19.542 | met, extraction |
+| dcloop_hold (project) | at least -20, at most 20 mV | 0.010137 | ff_hot | -0.00011874 to 0.010137 | met, extraction |
+| offset_loop (project) | at least -10, at most 10 mV | -16.079 | ss_cold, 3sigma of 40 samples | -16.079 to 14.773 | missed, pending, extraction |
+| noise_sinks (project) | at most 146 nA rms | 143.1 | ff_hot | 94.096 to 143.1 | met (a .noise estimate), extraction |
+| light_errors (project) | at most 0 | 0 | tt | 0 to 0 | met, extraction |
+| light_eye (project) | at least 50 % | 94.269 | ff_cold | 94.269 to 94.901 | met, extraction |
+| open_errors (project) | at most 0 | 0 | tt | 0 to 0 | met, extraction |
+| offset_open (project) | at least -45, at most 45 mV | 12.003 | tt, 3sigma of 40 samples | -10.517 to 12.003 | met, extraction |
+| model_q_high (project) | at least 0.7 | 0.7656 | ff_hot | 0.7656 to 0.8281 | met, model fit from the extraction |
+| model_one_level (project) | at most 20 % | 2.692 | ff_hot | 0.331 to 2.692 | met, model against extraction |
 
-The verdict of that run is SIGNOFF PASS, with all three planted faults caught (faults 3 of 3), and
-`signoff run signoff/alron_tia_pair.toml`, the drawn pair alone with DRC, LVS and its extraction,
-ends SIGNOFF PASS too. Only SIGNOFF PASS is signed off. The stretch row bw_high_stretch is missed
-and gates nothing. With the loop closed the offset's 3 sigma reaches -14.1 mV, inside the
-specification's 45 mV but above the loop's aim of 10 mV, because it is the integrator's own input
-offset. The run took 31 min 13 s while a record outside CI ran five simulations beside it on the
-same eight cores (pytest 48 s, spec 1263 s, faults 529 s). `signoff/pending` lists the low range's
-Zt at the crossings of passives against transistors, a case outside CI that misses the window
+The stretch row bw_high_stretch is missed and gates nothing. The project row `offset_loop` is
+missed at ss_cold, where 2 of the 40 mismatch samples settle at +14.6 and -25.6 mV while the other
+38 lie within 5 mV, and it stands in `signoff/pending` with that reason, so the verdict of
+`signoff run signoff/alron.toml` is SIGNOFF OPEN, not SIGNOFF PASS. Only SIGNOFF PASS is signed
+off. `signoff run signoff/alron_tia_pair.toml`, the drawn pair alone with DRC, LVS and its
+extraction, ends SIGNOFF PASS. `signoff/pending` also lists the low range's Zt at the crossings of
+passives against transistors and the loop blocks' figures at the crossings, cases outside CI
 (`doc/crossings.md`).
 
 ## 2. Commands
