@@ -332,11 +332,14 @@ range in the dark. Every corner decides every bit correctly.
 
 | Corner | Swing, high dark / 250 uA (mV) | Eye over dark swing, high (%) | Swing, low dark / 1 mA (mV) | Eye over dark swing, low (%) |
 |---|---|---|---|---|
-| tt | 53.6 / 50.9 | 94.8 | 38.0 / 36.6 | 96.2 |
-| ss_cold | 57.9 / 55.3 | 94.3 | 40.7 / 39.2 | 95.8 |
-| ss_hot | 60.5 / 57.5 | 95.1 | 41.7 / 40.1 | 96.0 |
-| ff_cold | 47.1 / 44.6 | 94.7 | 34.3 / 33.0 | 96.1 |
-| ff_hot | 48.2 / 45.7 | 94.9 | 34.1 / 32.8 | 96.2 |
+| tt | 53.7 / 51.0 | 94.6 | 38.1 / 36.6 | 95.6 |
+| ss_cold | 57.9 / 55.2 | 94.7 | 40.7 / 39.4 | 95.8 |
+| ss_hot | 60.6 / 57.8 | 94.9 | 41.7 / 40.2 | 95.8 |
+| ff_cold | 47.2 / 44.7 | 94.3 | 34.3 / 32.8 | 95.3 |
+| ff_hot | 48.2 / 45.8 | 94.6 | 34.2 / 32.7 | 95.2 |
+
+The figures come from the `prbs` testbench of `.ci/run` in a fresh clone, 2026-12-21, with the pair
+extracted.
 
 ## 9. Overload and Range Change
 
@@ -610,8 +613,7 @@ The items below are not met, and stand in `signoff/pending` or in section 4.
 | Item | State |
 |---|---|
 | Zt_low at the crossings of passives against transistors | 54.09 to 57.64 dBOhm, outside the window at all four (`doc/crossings.md`) |
-| The DC loop actuator's G at two crossings | 1.12 mS (ff, 1.62 V, 85 C) and 10.0 mS (ss, res and cap low, -40 C) against its block window of 2 to 8 mS; the chain's loop corner was not run there (`doc/crossings.md` 5.7) |
-| Stretch bandwidth of the high range | 384.2 MHz at ss_cold against 450 (stretch, gates nothing) |
-| The DC loop's negative correction range (I0 x Zt) | 13.4 mV (high) and 10.9 mV (low) at ss_cold and 14.5 mV (low) at ss_hot against 15 mV, 15.6 mV or more at tt and the ff corners (`doc/failures.md` 7.17) |
-| Loop-closed offset aim | 3 sigma reaches -14.1 mV against the loop's aim of 10 mV (the specification's limit is 45 mV) |
+| The DC loop blocks at the crossings | version 2's actuator read 1.12 to 10.0 mS against 2 to 8 mS; the repaired blocks' testbenches (`dcint`, `dcact`) have not yet been run at the crossings, nor the chain's loop corner (`doc/crossings.md` 5.7) |
+| Stretch bandwidth of the high range | 385.2 MHz at ss_cold against 450 (stretch, gates nothing) |
+| Loop-closed offset at ss_cold (`offset_loop`) | 3 sigma of -16.1 to 14.8 mV against 10 mV, because 2 of 40 samples settle at +14.6 and -25.6 mV; met at tt (-7.3 to 6.5 mV) and ff_hot (`doc/failures.md` 8.11) |
 | Later work of version 2 | sampled Zt_low, headroom at the one levels, supply rejection and the legacy model set (review rows D1, D3, D4, K1), and the drawn blocks with the model's other views (L1) are not part of this revision |
