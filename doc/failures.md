@@ -418,5 +418,8 @@ lane pushed the `vdd` spines to the edges, as in 7.15, and an `lo` spine beside 
 8.11 **Two ss_cold samples outside the offset aim (open).** In the CI run of 2026-12-21 the row
 `offset_loop` gave 3 sigma of -16.08 to 14.77 mV at ss_cold against 10 mV, met at tt and ff_hot.
 Samples 12 and 19 read +14.6 and -25.6 mV at ss_cold (+13.4 and -17.5 mV in the low range), while
-the other 38 lie within -4.1 to 4.7 mV, and the same two samples regulate at tt and ff_hot. The
-cause is not yet known. The row stands in `signoff/pending`.
+the other 38 lie within -4.1 to 4.7 mV, and the same two samples regulate at tt and ff_hot. Their
+decks, rerun by plain ngspice, give -5.0 and +0.02 mV without the hsa compatibility mode that
+signoff sets and the same +14.6 and -25.6 mV with it. The loop therefore has a second operating
+point for these samples, which does not regulate, and the solver's path selects it. Its state
+was not read out, and the row stands in `signoff/pending`.
