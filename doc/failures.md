@@ -423,3 +423,26 @@ decks, rerun by plain ngspice, give -5.0 and +0.02 mV without the hsa compatibil
 signoff sets and the same +14.6 and -25.6 mV with it. The loop therefore has a second operating
 point for these samples, which does not regulate, and the solver's path selects it. Its state
 was not read out, and the row stands in `signoff/pending`.
+
+8.12 **Actuator attempts.** These come from the actuator's block testbench and the chain's sweep,
+noise and op testbenches with `--schematic`, 2026-12-21.
+- Narrow mirror diodes at L 0.15 carried 0.04 to 1.2 times the current per um of a 3 um finger
+  over the corners. Every diode and the steal device are now single fingers of their sink.
+- Without a cascode the steal device took 1.5 to 1.7 times its share in weak inversion, which
+  emptied the fine path at the handover. The cascode MNXC holds its drain near the input level.
+- The sink's Cgs bypasses its degeneration: at 36 kOhm an L 1 sink gave 19.4 nA and an L 4 sink
+  29.0 nA of added noise, against 17.9 nA at L 0.5. The sink is lvt L 0.5 with more resistance.
+- An lvt PMOS mirror at ff_hot gave 3.2 uA in a copy for 0.12 uA in its diode, which turned the
+  coarse sink on in the dark. The mirror is standard-Vt, driven through a follower.
+- A plain standard-Vt diode left under 0.4 V for the V-to-I at 1 mA at ss_cold, and G collapsed
+  above about 0.9 mA. The standing current is folded into a cascode and the diode closed through
+  a follower.
+- A fine-sink floor of 1.75 uA at ss_hot, with no actuator current, cut the correction range to
+  13.8 mV. A wider, lightly biased follower brings the floor to 0.4 to 0.6 uA.
+- A two-pole gate filter lowered noise only by adding lag (11.8 deg at tt, 13.9 deg at ss_hot at
+  100 kHz) and was dropped.
+- A larger V-to-I degeneration took its drop to 0.8 V and broke the top of the low range (58 mV
+  of residual at tt), and was reverted.
+- Long standing-current units delivered 2.4 uA each, giving a dark G of 0.7 mS and a G spread of
+  2.0 to 2.4. Twelve units with an RC-filtered gate replace them, and a resistor on that source,
+  which collapsed its current and added 5.7 nA of noise, was removed.
