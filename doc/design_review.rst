@@ -330,8 +330,9 @@ the high range (0 to 250 uA) and 10 in the low range (0 to 1 mA), 115 points ove
      - An input pair four times the area, NMOS division behind cascodes, a follower-driven PMOS
        mirror, and standard-Vt pump devices pulled hard off by source and gate switches.
      - ``offset_loop``, 40 samples at tt, ss_cold and ff_hot within 10 mV: met at tt (-7.3 to
-       6.5 mV) and ff_hot, missed at ss_cold (-16.1 to 14.8 mV, two samples that do not
-       regulate, ``doc/failures.md`` 8.11, pending); the locked ``offset``
+       6.5 mV) and ff_hot, missed at ss_cold (-16.1 to 14.8 mV) and at ff_cold, outside the
+       row's corners, where a power-up leaves some samples unregulated (``doc/failures.md``
+       8.11, pending); the locked ``offset``
    * - W4
      - The fine sink added 41 nA rms in quadrature to the high range's input noise at ff_hot, and
        the actuator's cascode bias 21 nA.
@@ -378,3 +379,9 @@ the high range (0 to 250 uA) and 10 in the low range (0 to 1 mA), 115 points ove
        I0 Rf follows the resistor corner, and the low range's I0 Rf_L is set above the high
        range's.
      - ``dcloop_correction`` (15.3 to 19.5 mV)
+   * - Y1
+     - Datasheet section 9's records predate the loop's repair. Closed-loop eyes shut inside the
+       stated light limits, and a dark power-up settles far beyond 200 us.
+     - documents
+     - Limits restated to the light sweep; records marked.
+     - ``dcloop`` sweep; dark power-up untested

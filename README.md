@@ -89,13 +89,14 @@ high range, 10 points to 1 mA in the low range) and seven light steps with both 
 
 The stretch row bw_high_stretch is missed and gates nothing. The project row `offset_loop` is
 missed at ss_cold, where 2 of the 40 mismatch samples settle at +14.6 and -25.6 mV while the other
-38 lie within 5 mV, and it stands in `signoff/pending` with that reason, so the verdict of
-`signoff run signoff/alron.toml` is SIGNOFF OPEN, not SIGNOFF PASS. Only SIGNOFF PASS is signed
-off. `signoff run signoff/alron_tia_pair.toml`, the drawn pair alone with DRC, LVS and its
-extraction, ends SIGNOFF PASS. The second `.ci/run` returned 0 in 31 min 4 s on 8 cores (pytest
-54 s, spec 1102 s, faults 676 s, 162 CPU minutes), above the aim of 25 minutes. `signoff/pending` also lists the low range's Zt at the crossings of
-passives against transistors and the loop blocks' figures at the crossings, cases outside CI
-(`doc/crossings.md`).
+38 lie within 5 mV. Those two sit at a second operating point that a power-up also reaches, and the
+row is missed at ff_cold too, a corner that it does not run (`doc/failures.md` 8.11). It stands in
+`signoff/pending`, so the verdict of `signoff run signoff/alron.toml` is SIGNOFF OPEN, not SIGNOFF
+PASS. Only SIGNOFF PASS is signed off. `signoff run signoff/alron_tia_pair.toml`, the drawn pair
+alone with DRC, LVS and its extraction, ends SIGNOFF PASS. The second `.ci/run` returned 0 in 31
+min 4 s on 8 cores (pytest 54 s, spec 1102 s, faults 676 s, 162 CPU minutes), above the aim of 25
+minutes. `signoff/pending` also lists the low range's Zt at the crossings of passives against
+transistors and the loop blocks' figures at the crossings, cases outside CI (`doc/crossings.md`).
 
 ## 2. Commands
 

@@ -41,9 +41,10 @@ The top cell `alron_fe` has the pins below.
 
 ## 3. Operating Conditions
 
-The front end is specified under the conditions below. The average-light limits are the worst
-corner's of the overload record of section 9, which ran at all five corners in both modes of the
-DC loop.
+The front end is specified under the conditions below. With the DC loop closed the average-light
+limits are the ends of the light sweep of section 8.4, over which the loop holds `outp - outn`
+within 10 mV of 0 V at every corner. With the loop held open they are the worst corner's of the
+overload record of section 9.1.
 
 | Condition | Value |
 |---|---|
@@ -54,71 +55,77 @@ DC loop.
 | Data rate | 500 Mb/s, NRZ |
 | Signal, high range | 20 uA peak to peak |
 | Signal, low range | 60 uA peak to peak |
-| Average photocurrent, high range, DC loop closed | up to 1.24 mA (ss_cold; 1.5 mA or more at tt) |
-| Average photocurrent, low range, DC loop closed | up to 1.33 mA (ss_cold; 1.98 mA at tt) |
+| Average photocurrent, high range, DC loop closed | up to 250 uA |
+| Average photocurrent, low range, DC loop closed | up to 1 mA |
 | Average photocurrent, high range, DC loop held open | up to 45 uA (ss_cold; 82.5 uA at tt) |
 | Average photocurrent, low range, DC loop held open | up to 150 uA (ss_cold; 300 uA at tt) |
 | `range_hi` | 0 V or `vdd`, edges of 100 ps or slower |
 
 ## 4. Electrical Characteristics
 
-The table gives every row of the specification at tt and at its worst corner, with the corners of
-section 10. The figures come from `signoff run -j 8 signoff/alron.toml` on 2026-12-21 (`.ci/run`
-in a fresh clone, verdict SIGNOFF PASS), with the TIA pair extracted, the other blocks schematic,
-and the DC loop closed. Noise is a `.noise` estimate, output noise from 1 MHz to 1 GHz over the
-midband transimpedance at 10 MHz.
+The table gives every row of the specification at its worst corner and its spread over the
+corners of section 10. The figures come from `signoff run -j 8 signoff/alron.toml` in `.ci/run` on
+a fresh clone with an empty HOME, 2026-12-21, with the TIA pair extracted, the other blocks
+schematic, and the DC loop closed. A second `.ci/run` on the final commit gave the same figures
+and the verdict SIGNOFF OPEN, not SIGNOFF PASS, because the project row `offset_loop` is missed
+(section 16). Noise is a `.noise` estimate, output noise from 1 MHz to 1 GHz over the midband
+transimpedance at 10 MHz. A row judged at tt alone has no spread.
 
-| Figure | Limit | tt | Worst | Corner | Source |
+| Figure | Limit | Worst | Corner | Over the corners | Source |
 |---|---|---|---|---|---|
-| Zt, high range (dBOhm) | at least 66 | 68.60 | 67.48 | ff_cold | extraction |
-| -3 dB frequency, high range (MHz) | at least 350 | 503.7 | 384.2 | ss_cold | extraction |
-| -3 dB frequency, high range, stretch (MHz) | at least 450 | 503.7 | 384.2 (missed) | ss_cold | extraction |
-| Zt, low range (dBOhm) | 54.5 to 57.5 | 56.02 | 55.09, 56.78 | ff_hot, ss_hot | extraction |
-| -3 dB frequency, low range (MHz) | at least 550 | 976.8 | 596.9 | ss_cold | extraction |
-| Overshoot, 10 uA step, high range (%) | at most 10 | 4.73 | 4.73 | tt | extraction |
-| Overshoot, 30 uA step, low range (%) | at most 10 | 6.50 | 7.84 | ff_hot | extraction |
-| Input-referred noise, high range (nA rms) | at most 160 | 124.2 | 149.2 | ff_hot | extraction |
-| Output offset, 3 sigma of 40 samples (mV) | within 45 | -14.1 to 10.2 | | tt only | extraction |
-| Power (mW) | at most 16 at tt | 10.55 | | tt only | extraction |
-| PRBS7 eye, smaller of both ranges (%) | at least 50 at tt | 99.80 | | tt only | extraction |
-| PRBS7 bit errors, both ranges | 0 | 0 | 0 | every corner | extraction |
-| Phase margin, high range (deg) | at least 45 | 68.7 | 68.7 | tt | extraction |
-| Phase margin, low range (deg) | at least 45 | 63.1 | 60.0 | ss_cold | extraction |
-| Bias start-up (us) | at most 10 | 3.61 | 4.47 | ss_hot | schematic (the bias) |
-| Model against transistors, largest \|Zt\| error (dB) | at most 1 | 0.066 | 0.112 | ff_cold | model and extraction |
-| PRBS7 eye through the model, high range, stretch (%) | at least 70 | 100.0 | 100.0 | every corner | model |
+| Zt, high range (dBOhm) | at least 66 | 67.48 | ff_cold | 67.48 to 69.60 | extraction |
+| -3 dB frequency, high range (MHz) | at least 350 | 385.2 | ss_cold | 385.2 to 625.7 | extraction |
+| -3 dB frequency, high range, stretch (MHz) | at least 450 | 385.2 (missed) | ss_cold | 385.2 to 625.7 | extraction |
+| Zt, low range (dBOhm) | 54.5 to 57.5 | 55.10 | ff_hot | 55.10 to 56.77 | extraction |
+| -3 dB frequency, low range (MHz) | at least 550 | 602.2 | ss_cold | 602.2 to 1235.2 | extraction |
+| Overshoot, 10 uA step, high range (%) | at most 10 | 4.68 | tt | 3.07 to 4.68 | extraction |
+| Overshoot, 30 uA step, low range (%) | at most 10 | 7.84 | ff_hot | 0.00 to 7.84 | extraction |
+| Input-referred noise, high range (nA rms) | at most 160 | 143.1 | ff_hot | 94.1 to 143.1 | extraction |
+| Output offset, 3 sigma of 40 samples (mV) | within 45 | -7.34 to 6.54 | tt | | extraction |
+| Power (mW) | at most 16 at tt | 10.61 | tt | | extraction |
+| PRBS7 eye, smaller of both ranges (%) | at least 50 at tt | 99.57 | tt | | extraction |
+| PRBS7 bit errors, both ranges | 0 | 0 | every corner | 0 | extraction |
+| Phase margin, high range (deg) | at least 45 | 68.7 | tt | 68.7 to 73.8 | extraction |
+| Phase margin, low range (deg) | at least 45 | 60.4 | ss_cold | 60.4 to 65.4 | extraction |
+| Bias start-up (us) | at most 10 | 4.59 | ss_hot | 2.29 to 4.59 | schematic (the bias) |
+| Model against transistors, largest \|Zt\| error (dB) | at most 1 | 0.219 | ff_cold | | model and extraction |
+| PRBS7 eye through the model, high range, stretch (%) | at least 70 | 99.93 | ss_hot | 99.93 to 100.0 | model |
 
-The offset is the integrator's own input offset once the loop is closed. Its 3 sigma reaches
--14.1 mV, inside the specification's limit but above the loop's aim of 10 mV. The project adds the
+With the loop closed the offset is the integrator's own input offset, -7.3 to 6.5 mV at tt. The
+project row `offset_loop` holds it within 10 mV and is missed (section 16). The project adds the
 rows below to the specification's. They come from the same run.
 
-| Figure | Limit | tt | Worst | Corner | Source |
+| Figure | Limit | Worst | Corner | Over the corners | Source |
 |---|---|---|---|---|---|
-| Zt, low range, at 1.62 and 1.98 V (dBOhm) | 54.5 to 57.5 | | 54.54, 57.35 | ff_hot 1.62 V, ss_hot 1.98 V | extraction |
-| Zt, high range, at 1.62 and 1.98 V (dBOhm) | at least 66 | | 67.10 | ff_cold 1.62 V | extraction |
-| Band gained by Cp, high range (%) | at least 10 at tt | 17.4 | | tt only | extraction |
-| Range switch overlap, each half and edge (ps) | at least 0 | 124.3 | 51.2 | ff_cold | extraction (the pair as the load) |
-| Drive switch resistance (Ohm) | at most 150 | 55.1 | 139.7 | ss_cold | extraction |
-| Least saturation margin (mV) | at least 30 | 119.1 | 81.3 | ss_hot | extraction |
-| Bias current 10 us after 100 us and 1 ms supply ramps, at 1.62 and 1.98 V (%) | at least 90 | 100.0 | 100.0 | every corner | schematic (the bias) |
-| Start-up device's current once the bias runs (nA) | at most 100 | 0.00 | 0.00 | every corner | schematic (the bias) |
-| Power with the DC loop (mW) | at most 11.04 at tt | 10.55 | | tt only | extraction |
-| DC loop's low corner, both ranges, dark and largest average (kHz) | 5 to 100 | 27.9 to 50.2 | 21.2, 62.1 | ss_hot, ff_cold | extraction |
-| Residual `outp - outn` at 250 uA (high) and 1 mA (low) (mV) | within 10 | -2.2, 0.0 | -7.3 | ff_hot | extraction |
-| DC loop's phase margin (deg) | at least 60 | 79.5 | 77.8 | ff_hot | extraction |
-| DC loop's settling after a step of DC light (us) | at most 200 | 6.1 | 10.4 | ss_hot | extraction |
-| DC loop's overshoot of that step (%) | at most 10 | 0.01 | 2.98 | ff_cold | extraction |
-| PRBS7 bit errors on 250 uA (high) and 1 mA (low) | 0 | 0 | 0 | every corner | extraction |
-| Eye on that light over the dark swing (%) | at least 50 | 95.0 | 94.3 | ss_cold | extraction |
-| PRBS7 bit errors, DC loop held open | 0 at tt | 0 | | tt only | extraction |
-| Output offset, DC loop held open, 3 sigma of 40 samples (mV) | within 45 | -10.9 to 11.4 | | tt only | extraction |
-| Fitted Q of the high range's pole pair | at least 0.7 | 0.825 | 0.766 | ff_hot | model fit (extraction) |
-| Settled one level, model against transistors (%) | at most 20 | 2.2 | 3.0 | ff_cold | model and extraction |
+| Zt, low range, at 1.62 and 1.98 V (dBOhm) | 54.5 to 57.5 | 54.55 | ff_hot 1.62 V | 54.55 to 57.35 | extraction |
+| Zt, high range, at 1.62 and 1.98 V (dBOhm) | at least 66 | 67.10 | ff_cold 1.62 V | 67.10 to 70.04 | extraction |
+| Band gained by Cp, high range (%) | at least 10 at tt | 17.8 | tt | | extraction |
+| Range switch overlap, each half and edge (ps) | at least 0 | 132.3 | ss_cold, NMOS half, falling edge | 132.3 to 897.2 | extraction (the pair as the load) |
+| Drive switch resistance (Ohm) | at most 150 | 137.4 | ss_cold | 30.8 to 137.4 | extraction |
+| Least saturation margin (mV) | at least 30 | 79.8 | ss_hot | 79.8 to 333.7 | extraction |
+| Bias current 10 us after 100 us and 1 ms supply ramps, at 1.62 and 1.98 V (%) | at least 90 | 100.0 | ss_cold 1.62 V | 100.0 to 100.2 | schematic (the bias) |
+| Start-up device's current once the bias runs (nA) | at most 100 | 0.00 | ff_hot | 0.00 | schematic (the bias) |
+| Power with the DC loop (mW) | at most 11.04 at tt | 10.61 | tt | | extraction |
+| DC loop's low corner over the light sweep, both ranges (kHz) | 5 to 100 | 11.2 | ss_hot | 11.2 to 35.4 | extraction |
+| Residual `outp - outn` over the light sweep (mV) | within 10 | -1.21 | ff_hot | -1.21 to 0.70 | extraction |
+| DC loop's phase margin over the light sweep (deg) | at least 60 | 86.2 | ff_hot | 86.2 to 88.5 | extraction |
+| DC loop's settling, light steps and re-enables (us) | at most 200 | 42.3 | ss_hot | 13.5 to 42.3 | extraction |
+| DC loop's overshoot on those steps (%) | at most 10 | 0.01 | ff_cold | 0.00 to 0.01 | extraction |
+| DC loop's correction range in the dark, both ranges (mV) | at least 15 | 15.33 | ss_hot | 15.33 to 19.54 | extraction |
+| `vint - vhold` while held under 250 uA (high) and 1 mA (low) (mV) | within 20 | 0.010 | ff_hot | -0.0001 to 0.010 | extraction |
+| Output offset, DC loop closed, 3 sigma of 40 samples (mV) | within 10 at tt, ss_cold and ff_hot | -16.08 (missed) | ss_cold | -16.08 to 14.77 | extraction |
+| Input-referred noise with the sinks, high range (nA rms) | at most 146 | 143.1 | ff_hot | 94.1 to 143.1 | extraction |
+| PRBS7 bit errors on 250 uA (high) and 1 mA (low) | 0 | 0 | every corner | 0 | extraction |
+| Eye on that light over the dark swing (%) | at least 50 | 94.3 | ff_cold | 94.3 to 94.9 | extraction |
+| PRBS7 bit errors, DC loop held open | 0 at tt | 0 | tt | | extraction |
+| Output offset, DC loop held open, 3 sigma of 40 samples (mV) | within 45 | -10.52 to 12.00 | tt | | extraction |
+| Fitted Q of the high range's pole pair | at least 0.7 | 0.766 | ff_hot | 0.766 to 0.828 | model fit (extraction) |
+| Settled one level, model against transistors (%) | at most 20 | 2.69 | ff_hot | 0.33 to 2.69 | model and extraction |
 
 The PRBS eye has no noise in it, because ngspice's devices are silent in a transient. signoff
 prints "on the schematic" beside every row because every testbench also holds blocks that are still
 schematics (its closing note names them), so the source column is the one to read. The low range's
-Zt at ff_hot with 1.62 V lies 0.04 dB inside its window.
+Zt at ff_hot with 1.62 V lies 0.05 dB inside its window.
 
 ## 5. Operation
 
@@ -152,10 +159,11 @@ resistor between its two sources, each with its own tail, so its gain is close t
 its load and degeneration resistors and does not follow the tail current.
 
 5.5 **Reference and average light.** The dummy TIA sees no light. With the DC loop closed the
-signal TIA's sink takes the average photocurrent, so `outp - outn` swings about 0 V and a slicer
-at 0 V decides the bits. With the loop held open a zero bit sits near 0 V differential and a one
-bit at I Zt, the outputs carry the average photocurrent, and bits must be decided at the midpoint
-of the settled one and zero levels (section 15). Section 8 describes the loop.
+signal TIA's sink takes the average photocurrent up to the limits of section 3, so `outp - outn`
+swings about 0 V and a slicer at 0 V decides the bits. With the loop held open a zero bit sits
+near 0 V differential and a one bit at I Zt, the outputs carry the average photocurrent, and bits
+must be decided at the midpoint of the settled one and zero levels (section 15). Section 8
+describes the loop.
 
 ## 6. Typical Performance
 
@@ -353,8 +361,12 @@ pair extracted, 2026-12-21, 77 min with five runs at a time). Each step starts f
 point at its average, so a closed loop starts settled. The eye counts as open when it holds at
 least 50 % of its own swing and of the swing at the lowest average, where the zero bits carry no
 light, with no bit decided wrongly. The second condition is needed because the swing shrinks as
-the chain saturates while the eye keeps its share of it. "At least" marks a search whose top step
-was still open.
+the chain saturates while the eye keeps its share of it. Bits are decided at the midpoint of the
+settled levels in both modes of the loop, not at the 0 V of section 5.5, so the closed-loop
+figures are no limits for a slicer at 0 V. "At least" marks a search whose top step was still
+open. The table was measured before the loop's integrator and actuator were replaced, and on this
+revision the eye closes at its closed-loop entries for ss_hot in the high range (1302 uA) and tt
+in the low range (1984 uA).
 
 | Corner | Range | DC loop | Largest average (uA) | Closed at (uA) | Eye (%) | Swing (mV) | Swing, lowest average (mV) |
 |---|---|---|---|---|---|---|---|
@@ -384,11 +396,9 @@ signoff's limit of 30 minutes a run at their ninth step, because the steps at 3 
 the sinks' reach, take minutes each. The closed-loop overload benches now allow 90 minutes, and
 these two searches were run again alone (`signoff sim benches/records.toml overload_low_closed
 --corner ff_cold` and `--corner ff_hot`, 2026-12-21, 15 min 51 s and 15 min 37 s). Their rows
-above come from those runs, and `scripts/records.py overload-table` then gave the whole table. With the loop
-closed the worst corner holds 1.24 mA in the high range and 1.33 mA in the low range, five and 1.3
-times the averages that the loop is specified for. With the loop held open ss_cold sets the limits,
-45 uA and 150 uA, below version 1's figures at tt and ss_hot because ss_cold had not been run
-(review finding D2).
+above come from those runs, and `scripts/records.py overload-table` then gave the whole table.
+With the loop held open ss_cold sets the limits, 45 uA and 150 uA, below version 1's figures at tt
+and ss_hot because ss_cold had not been run (review finding D2).
 
 9.2 **Range change.** `make rangeswitch` runs the whole chain at ss_cold with 100 uA of average
 photocurrent and a 60 uA peak-to-peak PRBS7 at 500 Mb/s on top (100 ps edges), with the loop
@@ -405,28 +415,23 @@ range and the new one, where an opened TIA loop would show as a slew.
 | high to low | 99.4 | 40.3 | 236.0 | 0.842 / 0.846 | +14.3 | +0.0 | 0.509 / 0.531 | 0.532 / 0.514 |
 | low to high | 99.9 | 164.9 | 282.2 | 0.845 / 0.854 | -48.7 | -20.3 | 0.489 / 0.582 | 0.543 / 0.472 |
 
-Both changes recover within 0.3 us, inside the 1 us that review finding V2 asks for. With the loop
-taking the average, the change to the high range now gives an open eye at 100 uA, where version 1
-saturated its TIA and gave none. The input leaves both ranges' bands by 20.3 mV during the change
-to the high range, and the eye recovers all the same. The cause of that excursion was not probed.
+The table was measured before the loop's integrator and actuator were replaced. Both changes
+recover within 0.3 us at the midpoint of the new levels, inside the 1 us that review finding V2
+asks for. The loop brings the data back about 0 V only over microseconds after the change, so with
+a slicer at 0 V a change to the high range under average light decides bits wrongly until then.
+With the loop taking the average, the change to the high range gives an open eye at 100 uA, where
+version 1 saturated its TIA and gave none. The input leaves both ranges' bands by 20.3 mV during
+the change to the high range, and the eye recovers all the same. The cause of that excursion was
+not probed.
 
-9.3 **Power-up under light.** `make powerup` ramps the supply and both pins from 0 V in 1 us
-with 100 uA of DC photocurrent and the loop closed, and runs 400 us with a maximum time step of
-100 ns (`signoff sim benches/records.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
-rh=0,1`, pair extracted, 2026-12-21, 1 min 37 s). Settling runs from the start of the ramp until
-`outp - outn` stays within 10 mV of its final value.
-
-| Corner | Settling, high / low range (us) | Final `outp - outn`, high / low (mV) | Largest `outp - outn` on the way, high / low (mV) |
-|---|---|---|---|
-| tt | 23.6 / 44.7 | -2.4 / -0.9 | +217.6 / -119.2 |
-| ss_cold | 29.9 / 49.9 | -0.7 / +0.1 | -158.4 / -123.5 |
-| ss_hot | 28.2 / 48.8 | -1.8 / -0.4 | +209.2 / -133.0 |
-| ff_cold | 19.4 / 39.2 | -3.1 / -1.6 | +211.9 / -97.0 |
-| ff_hot | 17.9 / 42.5 | -7.5 / -2.7 | +239.4 / -103.0 |
-
-The loop settles within 50 us of power-up at every corner, inside the 200 us of section 8, and no
-run ends in either latched state of section 8.3 (every final `outp - outn` lies within 10 mV and
-V(iin) at its normal level).
+9.3 **Power-up.** `make powerup` ramps the supply and both pins from 0 V in 1 us with 100 uA of
+DC photocurrent and the loop closed, and runs 400 us with a maximum time step of 100 ns (`signoff
+sim benches/records.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at rh=0,1`, pair
+extracted). Settling runs from the start of the ramp until `outp - outn` stays within 10 mV of its
+final value. The record has not been run on this revision, and no settling time after power-up is
+given here. After a power-up in the dark, the high range's loop takes far longer than the 200 us
+of section 8 to settle, and until then `outp - outn` sits off 0 V by about I0 times Zt, because
+the integrator alone lifts `vint` from 0 V.
 
 ## 10. Corners
 
@@ -465,7 +470,7 @@ Cf and Cx (`doc/failures.md` section 1.9). The transimpedance moves by at most 0
 The peaking testbench runs `alron_fe_chain`, the same subcircuit that `alron_fe_core` uses, with
 `pk` driven from the testbench, and compares the high range with Cp switched on and off. The
 figures below come from `signoff sim signoff/alron.toml peaking --corner CORNER` on 2026-12-20,
-with version 1's pair extracted. Version 2's sign-off run gives 17.4 % at tt (section 4).
+with version 1's pair extracted. The run of section 4 gives 17.8 % at tt.
 
 | Corner | -3 dB, pk on (MHz) | -3 dB, pk off (MHz) | Band gained (%) | Overshoot on (%) | Overshoot off (%) |
 |---|---|---|---|---|---|
@@ -480,28 +485,29 @@ range would miss the 350 MHz row at ss_hot (329.0 MHz). The plot shows both stat
 
 ## 12. Budgets Against Measured
 
-The plan's budgets are compared below with the figures of section 4 (extracted pair).
+The plan's budgets are compared below with the figures of section 4 (extracted pair). That run
+prints each row's worst corner and its spread over the corners, so a budget at tt is compared with
+the spread where tt is not the worst corner.
 
 | Quantity | Budget | Measured |
 |---|---|---|
-| Power at tt (mW) | 11.3 | 10.55 |
-| Zt, high range, tt (dBOhm) | 68.5 | 68.60 |
-| Zt, low range, tt (dBOhm) | 56.0 +/- 0.1 | 56.02 |
-| -3 dB, high range (MHz) | 500 at tt, 400 at ss_hot | 503.7, 386.2 |
-| -3 dB, low range, tt (MHz) | 900 | 976.8 |
-| Phase margin (deg) | 75 at tt, 66 at ff_cold | 63.1, 65.3 (low range) |
-| Input noise at ff_hot (nA rms) | 112 | 149.2 |
-| Output offset, 3 sigma (mV) | 27 | 14.1 (loop closed), 11.4 (loop open) |
-| Start-up (us) | 5 | 4.47 |
-| DC loop's corner (kHz) | 5 to 100 | 21.2 to 62.1 |
-| Power added by the DC loop at tt (mW) | at most 0.5 | about 0.02 (10.55 against version 1's 10.54) |
+| Power at tt (mW) | 11.3 | 10.61 |
+| Zt, high range (dBOhm) | 68.5 at tt | 67.48 to 69.60 over the corners |
+| Zt, low range (dBOhm) | 56.0 +/- 0.1 at tt | 55.10 to 56.77 over the corners |
+| -3 dB, high range (MHz) | 500 at tt, 400 at ss_hot | 385.2 to 625.7 over the corners, least at ss_cold |
+| -3 dB, low range (MHz) | 900 at tt | 602.2 to 1235.2 over the corners |
+| Phase margin (deg) | 75 at tt, 66 at ff_cold | 68.7 (high range, tt); 60.4 to 65.4 (low range, least at ss_cold) |
+| Input noise at ff_hot (nA rms) | 112 | 143.1 |
+| Output offset, 3 sigma (mV) | 27 | 7.3 (loop closed, tt), 16.1 (loop closed, ss_cold), 12.0 (loop open, tt) |
+| Start-up (us) | 5 | 4.59 (ss_hot) |
+| DC loop's corner (kHz) | 5 to 100 | 11.2 to 35.4 |
+| Power added by the DC loop at tt (mW) | at most 0.5 | about 0.07 (10.61 against version 1's 10.54) |
 
-The noise rose from 140.5 to 149.2 nA at ff_hot with the sinks, mostly the fine sink's own noise
-and the actuator's residue through the 0.75 MHz gate filters. The low range's Zt spans 54.54 to
-57.35 dBOhm over the corners and both supply ends, about 2.8 dB
-of the 3.0 dB window. About 1.75 dB of it lies between the ss and ff corners at their own supplies,
-mostly Rf's process spread, and each corner moves by about 0.5 dB over the supply range
-(`doc/failures.md` section 1.6).
+The noise at ff_hot is 143.1 nA, against 140.9 nA with the sinks removed, the basis of the project
+row `noise_sinks`. The low range's Zt spans 54.55 to 57.35 dBOhm over the corners and both supply
+ends, about 2.8 dB of the 3.0 dB window. About 1.7 dB of it lies between the ss and ff corners at
+their own supplies, mostly Rf's process spread, and each corner moves by about 0.5 dB over the
+supply range (`doc/failures.md` section 1.6).
 
 ## 13. Operating Point
 
@@ -515,12 +521,11 @@ that the 10 uA flows through Rf. The figures come from the run of section 4.
 
 | Corner | Least margin (mV) | Drive switch Rs (Ohm) |
 |---|---|---|
-| tt | 119.1 | 55.1 |
-| ss_cold | | 139.7 |
-| ss_hot | 81.3 | |
+| ss_cold | | 137.4 |
+| ss_hot | 79.8 | |
 
-The least margin is that of the post-amplifier tail at ss_hot, and the largest Rs that of the
-high range's drive switch at ss_cold. Outside these corners the figures lie between them.
+The least margin falls at ss_hot and the largest Rs at ss_cold. Over the five corners the least
+margin spans 79.8 to 333.7 mV and Rs 30.8 to 137.4 Ohm.
 
 ## 14. Testbenches and Layout
 
@@ -578,15 +583,18 @@ signoff/alron_tia_pair.toml` finds no DRC error and an LVS match.
 
 ## 15. Application Notes
 
-15.1 **Average light.** With `dc_loop_on` high the front end removes the average light itself,
-up to the limits of section 3, and `outp - outn` carries the data about 0 V within the
-integrator's offset (section 4). The loop's low corner of 21 to 62 kHz passes long runs of equal
-bits with little droop (section 8.4). With `dc_loop_on` low the outputs are unipolar, `outp - outn`
-rises by I Zt with the photocurrent, average included, and the limiting amplifier must remove the
-average and decide bits at the midpoint of the one and zero levels.
+15.1 **Average light.** With `dc_loop_on` high the front end removes the average light itself, up
+to the limits of section 3, and `outp - outn` carries the data about 0 V within the integrator's
+offset (section 4). Above those limits the sinks may no longer take the whole average, and the data
+then leaves 0 V. The loop's low corner of 11 to 35 kHz passes long runs of equal bits with little
+droop (section 8.4). With `dc_loop_on` low the outputs are unipolar, `outp - outn` rises by I Zt
+with the photocurrent, average included, and the limiting amplifier must remove the average and
+decide bits at the midpoint of the one and zero levels.
 
-15.2 **Range selection.** The range can be changed while light falls on the photodiode
-(section 9). Above the high range's average-light limit of section 3 the low range must be
+15.2 **Range selection.** The range can be changed while light falls on the photodiode (section
+9.2). The new levels' midpoint settles within 0.3 us, but with a slicer at 0 V a change to the high
+range under average light decides bits wrongly until the loop has brought the data back about 0 V,
+microseconds later. Above the high range's average-light limit of section 3 the low range must be
 selected, and a system that picks the range from the average level should switch below that limit
 with some hysteresis.
 
@@ -615,5 +623,5 @@ The items below are not met, and stand in `signoff/pending` or in section 4.
 | Zt_low at the crossings of passives against transistors | 54.09 to 57.64 dBOhm, outside the window at all four (`doc/crossings.md`) |
 | The DC loop blocks at the crossings | version 2's actuator read 1.12 to 10.0 mS against 2 to 8 mS; the repaired blocks' testbenches (`dcint`, `dcact`) have not yet been run at the crossings, nor the chain's loop corner (`doc/crossings.md` 5.7) |
 | Stretch bandwidth of the high range | 385.2 MHz at ss_cold against 450 (stretch, gates nothing) |
-| Loop-closed offset at ss_cold (`offset_loop`) | 3 sigma of -16.1 to 14.8 mV against 10 mV, because 2 of 40 samples settle at +14.6 and -25.6 mV; met at tt (-7.3 to 6.5 mV) and ff_hot (`doc/failures.md` 8.11) |
+| Loop-closed offset (`offset_loop`) | A power-up reaches a second operating point in some mismatch samples, where the pump's comparator offset keeps the pump on and the loop does not regulate. `offset_loop` is missed at ss_cold and ff_cold. Its 3 sigma reaches -16.1 to 14.8 mV at ss_cold (section 4), and 35.9 mV at ff_cold, a corner that the row does not run. It is met at tt (-7.3 to 6.5 mV) and ff_hot (`doc/failures.md` 8.11). |
 | Later work of version 2 | sampled Zt_low, headroom at the one levels, supply rejection and the legacy model set (review rows D1, D3, D4, K1), and the drawn blocks with the model's other views (L1) are not part of this revision |

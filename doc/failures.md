@@ -415,14 +415,23 @@ came 0.025 um from a gate (m1.2), so `fs` now runs in m1 over the sink. RDA and 
 lane pushed the `vdd` spines to the edges, as in 7.15, and an `lo` spine beside `xsig_m` added
 3.9 fF there and took the input to 10.3 fF; `lo` now runs inside `vss`.
 
-8.11 **Two ss_cold samples outside the offset aim (open).** In the CI run of 2026-12-21 the row
-`offset_loop` gave 3 sigma of -16.08 to 14.77 mV at ss_cold against 10 mV, met at tt and ff_hot.
-Samples 12 and 19 read +14.6 and -25.6 mV at ss_cold (+13.4 and -17.5 mV in the low range), while
-the other 38 lie within -4.1 to 4.7 mV, and the same two samples regulate at tt and ff_hot. Their
-decks, rerun by plain ngspice, give -5.0 and +0.02 mV without the hsa compatibility mode that
-signoff sets and the same +14.6 and -25.6 mV with it. The loop therefore has a second operating
-point for these samples, which does not regulate, and the solver's path selects it. Its state
-was not read out, and the row stands in `signoff/pending`.
+8.11 **Second operating point after power-up (open).** In the CI run of 2026-12-21 the row
+`offset_loop` gave 3 sigma of -16.08 to 14.77 mV at ss_cold against 10 mV, and met it at tt and
+ff_hot. Samples 12 and 19 read +14.6 and -25.6 mV at ss_cold (+13.4 and -17.5 mV in the low range),
+while the other 38 lie within -4.1 to 4.7 mV. Their decks gave -5.0 and +0.02 mV in plain ngspice
+without the hsa compatibility mode that signoff sets, and the state was first taken for one that
+the solver's path selects. It is the circuit's. A 1 us supply ramp from 0 V with no initial
+condition at ss_cold in the high range settles samples 12 and 19 at +14.6 and -25.6 mV, steady from
+0.5 to 1.5 ms and equal to the operating points, while sample 3 regulates at -0.3 mV. At ff_cold,
+which is not a corner of the row, the 40 samples reached from the same power-up give 3 sigma of
+35.9 mV, with one sample at -63.9 mV. For sample 19 at ff_cold the pump's comparator is high and
+the pump runs while `in_s` sits 7 mV below `in_d`, because the comparator's mismatch offset
+exceeds its margin, and the pump current holds the integrator off its null. A power-up therefore
+reaches a second operating point in some mismatch samples, where the pump's comparator offset
+keeps the pump on and the loop does not regulate. `offset_loop` is missed at ss_cold and ff_cold.
+The specification's offset row of 45 mV holds at every corner. The power-up runs are plain ngspice
+transients of `alron_fe`, 2026-12-21, whose decks are not kept in the repository. No fix has been
+made in this revision, and the row stands in `signoff/pending`.
 
 8.12 **Actuator attempts.** These come from the actuator's block testbench and the chain's sweep,
 noise and op testbenches with `--schematic`, 2026-12-21.
@@ -446,3 +455,35 @@ noise and op testbenches with `--schematic`, 2026-12-21.
 - Long standing-current units delivered 2.4 uA each, giving a dark G of 0.7 mS and a G spread of
   2.0 to 2.4. Twelve units with an RC-filtered gate replace them, and a resistor on that source,
   which collapsed its current and added 5.7 nA of noise, was removed.
+
+8.13 **Records of datasheet section 9 after the loop's repair.** The overload, range-change and
+power-up records were made with version 2's integrator and actuator and were not run again after
+those were replaced, and the datasheet kept their figures and the closed-loop average-light limits
+taken from them. The figures below come from the records' own decks and measures
+(`benches/records/`) and from plain ngspice transients of `alron_fe`, with the specification's
+photodiode model, 150 fF on each output and both pins driven through the fixture's 1 kOhm,
+2026-12-21.
+- The overload deck with the loop closed decides 89 of 119 bits wrongly at ss_hot in the high
+  range at 1302 uA, and 58 at tt in the low range at 1984 uA. `outp - outn` sits 0.17 to 0.20 V
+  above 0 V there, because the average lies beyond the loop's reach. An operating-point sweep in
+  20 uA steps holds `outp - outn` within 10 mV up to 1.08 and 1.10 mA (high and low range) at
+  ss_hot, 1.26 and 1.30 mA at ss_cold and 1.44 and 1.50 mA at tt.
+- The overload search decides bits at the midpoint of the settled levels. At tt in the high range
+  at 1.5 mA the eye is open but centred about 95 mV above 0 V, so a slicer at 0 V decides 110 of
+  234 bits wrongly.
+- The power-up deck settles in 91.1 us at ff_hot in the high range and 69.0 us at ss_cold in the
+  low range, against the old table's 17.9 and 49.9 us. Without light the high range settles in
+  658 us at tt and 780 us at ss_cold, and at ss_hot `outp - outn` is still 15 mV off its final
+  value 800 us after the ramp. `vint` starts at 0 V, where the signal's sinks are off while the
+  dummy's carries I0, so the output shows I0 Zt. In the dark the pump stays off, and the
+  integrator alone lifts `vint` through the actuator's dead zone.
+- The range-change deck gives 44.0 ns (high to low) and 276.2 ns (low to high) at ss_cold,
+  measured at the midpoint of the levels. Under 100 uA with the loop settled, `outp - outn` sits
+  at +39.7 mV (tt) and +53.6 mV (ss_cold) 1 us after a change to the high range, stays above
+  27 mV for 3.5 and 7.2 us and above 10 mV for 10.8 and 16.2 us. The change to the low range
+  stays within 15 mV of 0 V.
+
+Section 3 of the datasheet now gives the light sweep's 250 uA and 1 mA as the closed-loop limits.
+Sections 9.1 and 9.2 say that their tables predate the repair and what a slicer at 0 V sees, the
+power-up table is withdrawn, and section 9.3 states the power-up in the dark. The records were not
+run again, and no testbench powers up in the dark.
